@@ -1,0 +1,63 @@
+# dipslope
+
+CONFIG := signoff/dipslope.toml
+SLOPE ?= 1x
+BENCHES := column ramp cmp_delay cmp_noise cmp_offset az_loop pd power
+CORNERS := ss_cold ff_hot
+RTL := rtl/bank.sv rtl/column.sv rtl/cosim.sv
+
+ifeq ($(SLOPE),8x)
+SLOPE8X := 1
+else ifeq ($(SLOPE),1x)
+SLOPE8X := 0
+else
+$(error SLOPE must be 1x or 8x)
+endif
+
+.PHONY: all rtl synth typ corners crossings mc layout model test signoff clean
+
+all: rtl synth
+
+# logic for co-simulation and synthesis
+rtl: build/rtl/cosim.vvp
+
+build/rtl/cosim.vvp: $(RTL) rtl/files.f
+	mkdir -p build/rtl
+	iverilog -g2012 -s cosim -o $@ -f rtl/files.f
+
+synth: build/logic/bank.v
+
+build/logic/bank.v: $(RTL) flow/synth.tcl
+	mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -c flow/synth.tcl > build/logic/synth.log
+
+# user jobs
+typ: rtl
+	signoff sim $(CONFIG) column --corner tt --at slope8x=$(SLOPE8X)
+
+corners: rtl synth
+	@for corner in $(CORNERS); do \
+	  for bench in $(BENCHES); do \
+	    echo "== $$bench at $$corner"; \
+	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+	  done; \
+	done
+
+mc:
+	signoff sim $(CONFIG) cmp_offset --corner tt --samples 30
+
+layout:
+	@echo "make layout: the drawn comparator core is not built yet (see signoff/pending)"; exit 1
+
+model:
+	@echo "make model: the real-number model is not built yet (see signoff/pending)"; exit 1
+
+# measurement tests
+test: all
+	python3 -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

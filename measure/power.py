@@ -1,0 +1,115 @@
+"""Column power at typical"""
+
+import os
+import shutil
+import subprocess
+
+import numpy as np
+
+from measure import wave
+from measure.logic_power import ROOT, logic_uw
+
+RESET_PHASE = 1.0e-6
+OTHER_BLOCKS = ["pixel3t", "lvlshift", "colsink", "colbias", "ramp"]
+
+DECK = """dipslope column power, one 1x conversion
+.include {header}
+.include {netlist}
+{blocks}
+.include {root}/ip/column.spice
+.param slope8x=0
+.param tpd=0.3u
+{harness}
+Vrst rst_n 0 PWL(0 0 0.1u 0 {{0.1u+1n}} {{vdd}})
+Vpd pd_logic 0 PWL(0 {{vdd}} {{tpd}} {{vdd}} {{tpd+1n}} 0)
+Vstart start 0 PWL(0 0 0.4u 0 {{0.4u+1n}} {{vdd}} 0.45u {{vdd}} {{0.45u+1n}} 0)
+Iph pd 0 PWL(0 0 5.7u 0 5.72u 3.5n 7.5u 3.5n 7.52u 0)
+.tran 1n 19u
+.control
+save az_in valid @Vdda[i] @Vddc[i] @Vdd[i]
+run
+wrdata power.txt az_in valid @Vdda[i] @Vddc[i] @Vdd[i]
+.endc
+.end
+"""
+
+
+def deck_text(header, netlist):
+    with open(os.path.join(ROOT, "benches", "harness.spice")) as handle:
+        harness = handle.read().replace("$ROOT", ROOT)
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise wave.MeasureError("PDK_ROOT is not set")
+    # The netlist that signoff passes holds the comparator alone, so the other
+    # blocks and the kit's boundary cells come from their own files.
+    blocks = [f".include {ROOT}/ip/{name}.spice" for name in OTHER_BLOCKS]
+    blocks.append(f".include {pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    return DECK.format(header=header, netlist=netlist, root=ROOT, harness=harness, blocks="\n".join(blocks))
+
+
+def conversion_window(table):
+    """From the start of the reset phase to valid, for the last conversion in the table."""
+    time = table["time"]
+    high = 0.5 * float(np.max(table["az"]))
+    if high <= 0:
+        raise wave.MeasureError("az never rises")
+    sampled = wave.crossings(time, table["az"], high, rising=False)
+    if not sampled:
+        raise wave.MeasureError("az never falls")
+    start = sampled[-1] - RESET_PHASE
+    stop = wave.crossing(time, table["valid"], high, rising=True, after=sampled[-1])
+    return start, stop
+
+
+def average_power(table, supplies, window):
+    """Mean power drawn from each supply over the window, in microwatts."""
+    time = table["time"]
+    start, stop = window
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise wave.MeasureError("power window holds fewer than three points")
+    powers = {}
+    for name, volts in supplies.items():
+        # ngspice gives a source's current into its positive node, so a load reads negative
+        current = -np.trapezoid(table[name][inside], time[inside]) / (time[inside][-1] - time[inside][0])
+        powers[name] = current * volts * 1e6
+    return powers
+
+
+def measure():
+    folder = wave.run_dir()
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise wave.MeasureError("SIGNOFF_HEADER or SIGNOFF_NETLIST is not set")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    vdda = float(os.environ.get("SIGNOFF_VDDA", "nan"))
+    if not (vdd > 0 and vdda > 0):
+        raise wave.MeasureError("corner supplies SIGNOFF_VDD and SIGNOFF_VDDA are not set")
+    if shutil.which("ngspice") is None:
+        raise wave.MeasureError("ngspice not found")
+
+    print("power: simulating one 1x conversion of the column", flush=True)
+    deck = os.path.join(folder, "power.sp")
+    with open(deck, "w") as handle:
+        handle.write(deck_text(header, netlist))
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, "power.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0 or "Error" in result.stdout + result.stderr:
+        raise wave.MeasureError("ngspice failed, see power.log")
+
+    table = wave.load(os.path.join(folder, "power.txt"), ["az", "valid", "vdda", "vddc", "vdd"])
+    powers = average_power(table, {"vdda": vdda, "vddc": vdd, "vdd": vdd}, conversion_window(table))
+    analog = sum(powers.values())
+    print("power: analog from the transistors, ramp excluded; logic from OpenSTA, clock tree not counted yet")
+    logic = logic_uw(os.path.join(ROOT, "build"))["share_uw"]
+    wave.emit("analog_uw", analog)
+    wave.emit("vdda_uw", powers["vdda"])
+    wave.emit("core_uw", powers["vddc"] + powers["vdd"])
+    wave.emit("logic_uw", logic)
+    wave.emit("column_uw", analog + logic)
+
+
+if __name__ == "__main__":
+    wave.main(measure)

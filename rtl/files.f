@@ -1,0 +1,3 @@
+rtl/bank.sv
+rtl/column.sv
+rtl/cosim.sv

@@ -1,0 +1,62 @@
+"""Delay and spread measurement"""
+
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from measure import cmp_delay, wave
+
+SLOPE = 0.5 / 10.24e-6
+
+
+def column_run(fall, delay):
+    """Ramp released at 5 us, column falling by fall at 4.4 us, out rising delay after the match."""
+    time = np.arange(0, 16e-6, 1e-9)
+    az = np.where(time < 4e-6, 1.2, 0.0)
+    ramp = np.where(time > 5e-6, (time - 5e-6) * SLOPE, 0.0)
+    column = np.where(time > 4.4e-6, 1.5 - fall, 1.5)
+    match = 5e-6 + fall / SLOPE
+    out = np.where(time > match + delay, 1.2, 0.0)
+    return time, ramp, column, out, az
+
+
+def test_known_delay():
+    print("checking a 200 ns delay at 250 mV")
+    time, ramp, column, out, az = column_run(0.25, 200e-9)
+    assert cmp_delay.delay(time, ramp, column, out, az) == pytest.approx(200e-9, abs=2e-9)
+
+
+def test_early_decision_is_negative():
+    print("checking that a decision before the match reads negative")
+    time, ramp, column, out, az = column_run(0.25, -50e-9)
+    assert cmp_delay.delay(time, ramp, column, out, az) == pytest.approx(-50e-9, abs=2e-9)
+
+
+def test_spread_in_both_orders():
+    print("checking the spread with the largest delay first and last")
+    assert cmp_delay.spread([3e-7, 1e-7, 2e-7]) == pytest.approx(2e-7)
+    assert cmp_delay.spread([1e-7, 2e-7, 3.5e-7]) == pytest.approx(2.5e-7)
+
+
+def test_flat_column_fails():
+    print("checking that a column that never falls fails")
+    time, ramp, column, out, az = column_run(0.25, 100e-9)
+    with pytest.raises(wave.MeasureError):
+        cmp_delay.delay(time, ramp, np.full_like(column, 1.5), out, az)
+
+
+def test_missing_table_fails(tmp_path):
+    print("checking that a missing table fails")
+    result = subprocess.run([sys.executable, "-m", "measure.cmp_delay"], env={"SIGNOFF_DIR": str(tmp_path), "PATH": ""},
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+
+
+def test_garbled_table_fails(tmp_path):
+    print("checking that a table with too few columns fails")
+    (tmp_path / "delay.txt").write_text("0 0 0 1.2\n1e-9 0 1e-9 1.2\n")
+    result = subprocess.run([sys.executable, "-m", "measure.cmp_delay"], env={"SIGNOFF_DIR": str(tmp_path), "PATH": ""},
+                            capture_output=True, text=True)
+    assert result.returncode != 0
