@@ -14,7 +14,7 @@ else
 $(error SLOPE must be 1x or 8x)
 endif
 
-.PHONY: all rtl synth typ corners crossings mc layout model test signoff clean
+.PHONY: all rtl synth typ corners steps mc layout model test signoff clean
 
 all: rtl synth
 
@@ -42,6 +42,12 @@ corners: rtl synth
 	    signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 	  done; \
 	done
+
+# middle level stepped by tenths of a count at 8x
+STEPS := 3.5000e-09,3.5055e-09,3.5110e-09,3.5165e-09,3.5220e-09,3.5275e-09,3.5330e-09,3.5385e-09,3.5440e-09,3.5495e-09,3.5550e-09
+
+steps: rtl
+	signoff sim $(CONFIG) column --corner tt --at iph2=$(STEPS) -j 3 --out build/steps
 
 mc:
 	signoff sim $(CONFIG) cmp_offset --corner tt --samples 30

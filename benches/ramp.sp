@@ -35,7 +35,8 @@ CBUS ramp vss 0.3p
 
 * Bank of 16 comparators, each with its own sink and output inverter.
 * Column sources step from the reset level by 16 to 484 mV after az opens,
-* so the decisions spread over the ramp and kick back onto it.
+* so the decisions spread over the ramp and kick back onto it. The 20 kOhm
+* stands for the pixel follower's output and the column wire.
 .param reset_level=1.3
 VC1 src1 vss PWL(0 {reset_level} 5.6u {reset_level} 6.1u {reset_level-0.0156} 18.4u {reset_level-0.0156} 18.5u {reset_level} 19.8u {reset_level} 20.0u {reset_level-0.0156})
 RC1 src1 col1 20k
@@ -119,8 +120,12 @@ XC16 vdd col16 ramp az_lv en_lv ibp16 out16 vss comparator
 XI16 decided16 out16 vdd vss sg13g2_inv_1
 
 .control
+
+* run both conversions, one 10 ns count as the largest step
 save v(ramp) v(run) v(fast) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11) v(out12) v(out13) v(out14) v(out15) v(out16)
 tran 5n 22u 0 10n
+
+* write the tables
 wrdata ramp.txt v(ramp) v(run) v(fast)
 wrdata decisions.txt v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11) v(out12) v(out13) v(out14) v(out15) v(out16)
 .endc

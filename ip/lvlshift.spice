@@ -2,20 +2,20 @@
 .subckt lvlshift vdd vdda in out vss
 
 * input inverter on vdd
-XMI1 inb in vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMI1 inb in vdd vdd sg13_lv_pmos w=0.6u l=0.13u     $ minimum lv, drives one pull-down
 XMI2 inb in vss vss sg13_lv_nmos w=0.4u l=0.13u
 
 * pull-downs
-XMN1 a in vss vss sg13_hv_nmos w=2u l=0.6u        $ wide for 1.08 V gate drive at ss, cold
-XMN2 b inb vss vss sg13_hv_nmos w=2u l=0.6u
+XMN1 a in vss vss sg13_hv_nmos w=4u l=0.6u        $ wide, writes down to 0.85 V of vdd at ss, cold
+XMN2 b inb vss vss sg13_hv_nmos w=4u l=0.6u
 
 * cross-coupled loads
-XMP1 a b vdda vdda sg13_hv_pmos w=0.3u l=1u       $ weak, so the pull-downs win the write
-XMP2 b a vdda vdda sg13_hv_pmos w=0.3u l=1u
+XMP1 a b vdda vdda sg13_hv_pmos w=0.3u l=3u       $ weak, so the pull-downs win the write
+XMP2 b a vdda vdda sg13_hv_pmos w=0.3u l=3u
 
 * Hold b low while a is high. With vdd absent both pull-downs are off, so
 * this one-sided device and the two caps make the latch come up with b low.
-XMN3 b a vss vss sg13_hv_nmos w=0.3u l=2u         $ long, so the write of b high wins easily
+XMN3 b a vss vss sg13_hv_nmos w=0.3u l=4u         $ long, so the write of b high wins easily
 XCA a vdda cap_cmim w=3u l=3u                     $ 13 fF, lifts a with vdda at power-up
 XCB b vss cap_cmim w=3u l=3u                      $ 13 fF, holds b down at power-up
 

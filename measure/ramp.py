@@ -11,6 +11,7 @@ FIT_LOW = 0.1
 FIT_HIGH = 0.9
 SLOPE_STEP = 8
 GRID_POINTS = 2001
+COMPARATORS = 16
 
 
 def pulses(time, control):
@@ -56,6 +57,17 @@ def fit(time, ramp, start, end):
     return float(slope), float(np.max(np.abs(residual)))
 
 
+def decided(time, outputs, start, end):
+    """Comparators whose output rises while the ramp runs."""
+    level = 0.5 * max(float(np.max(output)) for output in outputs)
+    count = 0
+    for output in outputs:
+        before = np.interp(start, time, output)
+        after = np.interp(end, time, output)
+        count += before < level < after
+    return count
+
+
 def measure():
     folder = run_dir()
     data = load(os.path.join(folder, "ramp.txt"), ["ramp", "run", "fast"])
@@ -78,6 +90,11 @@ def measure():
     emit("slope_ratio", slope_fast / (SLOPE_STEP * slope))
     emit("swing_time_us", FULL_SCALE / slope * 1e6)
     emit("inl_8x_mv", inl_fast * 1e3)
+
+    # count the comparators that kicked back during the 1x run
+    names = [f"out{index}" for index in range(1, COMPARATORS + 1)]
+    outputs = load(os.path.join(folder, "decisions.txt"), names)
+    emit("deciding_comparators", decided(outputs["time"], [outputs[name] for name in names], *normal[0]))
 
 
 if __name__ == "__main__":

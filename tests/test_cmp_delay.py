@@ -40,6 +40,22 @@ def test_spread_in_both_orders():
     assert cmp_delay.spread([1e-7, 2e-7, 3.5e-7]) == pytest.approx(2.5e-7)
 
 
+def test_startup_dip_and_glitch_are_skipped():
+    print("checking that a column dip before az opens and an out glitch before the fall are skipped")
+    time, ramp, column, out, az = column_run(0.25, 200e-9)
+    column = np.where((time > 0.2e-6) & (time < 0.6e-6), 1.0, column)
+    out = np.where((time > 4.1e-6) & (time < 4.3e-6), 1.2, out)
+    assert cmp_delay.delay(time, ramp, column, out, az) == pytest.approx(200e-9, abs=2e-9)
+
+
+def test_out_high_at_fall_fails():
+    print("checking that out still high when the column settles fails")
+    time, ramp, column, out, az = column_run(0.25, 200e-9)
+    out = np.where((time > 4.1e-6) & (time < 4.6e-6), 1.2, out)
+    with pytest.raises(wave.MeasureError):
+        cmp_delay.delay(time, ramp, column, out, az)
+
+
 def test_flat_column_fails():
     print("checking that a column that never falls fails")
     time, ramp, column, out, az = column_run(0.25, 100e-9)

@@ -15,6 +15,7 @@ CASES = os.path.join(ROOT, "tests", "cases")
 
 SLOPE = 0.5 / 10.24e-6
 SUPPLY = 3.3
+DECISIONS = [0.5e-6, 3e-6, 6e-6, 9e-6]
 
 
 def conversion(time, start, end, slope, sag=0.0):
@@ -42,6 +43,14 @@ def table(folder, normal=(1e-6, 12e-6), steep=(14e-6, 15.5e-6), slope_fast=8 * S
     with open(path, "w") as handle:
         for row in zip(time, level, time, run, time, fast):
             handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+    # three comparators decide during the 1x run, one before it, the rest never
+    coarse = time[::10]
+    with open(os.path.join(folder, "decisions.txt"), "w") as handle:
+        for moment in coarse:
+            levels = [1.2 if moment > decision else 0.0 for decision in DECISIONS]
+            levels += [0.0] * (ramp.COMPARATORS - len(DECISIONS))
+            handle.write(" ".join(f"{moment:.9e} {level:.3f}" for level in levels) + "\n")
     return path
 
 
@@ -75,6 +84,7 @@ def test_straight_ramp_has_no_inl(tmp_path, monkeypatch, capsys):
     assert printed["inl_mv"] < 1e-4
     assert printed["slope_ratio"] == pytest.approx(1.0, abs=1e-4)
     assert printed["swing_time_us"] == pytest.approx(10.24, rel=1e-4)
+    assert printed["deciding_comparators"] == 3
 
 
 # known bows, both signs
@@ -135,6 +145,15 @@ def test_missing_eight_times_run_fails(tmp_path, monkeypatch):
     data = np.loadtxt(path)
     data[:, 5] = 0.0
     np.savetxt(path, data)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        ramp.measure()
+
+
+def test_missing_decisions_fail(tmp_path, monkeypatch):
+    print("checking a run folder without the comparator outputs")
+    table(tmp_path)
+    os.remove(tmp_path / "decisions.txt")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(MeasureError):
         ramp.measure()

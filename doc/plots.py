@@ -1,0 +1,72 @@
+"""Datasheet plots"""
+
+import argparse
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from measure import wave  # noqa: E402
+from measure.ramp import fit_window  # noqa: E402
+
+
+def column_plot(folder, output):
+    data = wave.load(os.path.join(folder, "column.txt"), ["ramp", "column", "az", "run", "decision"])
+    time = data["time"] * 1e6
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True, height_ratios=[3, 1])
+    top.plot(time, data["column"], label="column")
+    top.plot(time, data["ramp"], label="ramp")
+    top.set_ylabel("V")
+    top.legend(loc="center right")
+    top.grid(alpha=0.3)
+    bottom.plot(time, data["az"], label="az")
+    bottom.plot(time, data["run"] + 1.4, label="ramp_run")
+    bottom.plot(time, data["decision"] + 2.8, label="comparator out")
+    bottom.set_yticks([])
+    bottom.set_xlabel("time (us)")
+    bottom.legend(loc="upper left", fontsize=7, ncol=3)
+    figure.suptitle("Three conversions at 8x, typical corner, schematic")
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    print(f"plots: wrote {output}")
+
+
+def ramp_plot(folder, output):
+    data = wave.load(os.path.join(folder, "ramp1x.txt"), ["ramp"])
+    time, ramp = fit_window(data["time"], data["ramp"])
+    line = np.polyval(np.polyfit(time, ramp, 1), time)
+    figure, axis = plt.subplots(figsize=(7, 3))
+    axis.plot(time * 1e6, (ramp - line) * 1e3)
+    axis.axhline(0.49, color="grey", linestyle="--")
+    axis.axhline(-0.49, color="grey", linestyle="--")
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("deviation from best-fit line (mV)")
+    axis.set_title("Ramp at 1x over 10 to 90 % of its swing, typical corner, schematic")
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=90)
+    print(f"plots: wrote {output}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--column", help="run folder of the column bench")
+    parser.add_argument("--ramp", help="run folder of the ramp bench")
+    arguments = parser.parse_args()
+    here = os.path.dirname(os.path.abspath(__file__))
+    try:
+        if arguments.column:
+            column_plot(arguments.column, os.path.join(here, "column_tt.png"))
+        if arguments.ramp:
+            ramp_plot(arguments.ramp, os.path.join(here, "ramp_inl_tt.png"))
+    except wave.MeasureError as error:
+        sys.exit(f"plots: {error}")
+
+
+if __name__ == "__main__":
+    main()
