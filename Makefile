@@ -14,7 +14,7 @@ else
 $(error SLOPE must be 1x or 8x)
 endif
 
-.PHONY: all rtl synth typ corners steps mc layout model test signoff clean
+.PHONY: all rtl synth logic typ corners steps mc layout model test signoff clean
 
 all: rtl synth
 
@@ -30,6 +30,14 @@ synth: build/logic/bank.v
 build/logic/bank.v: $(RTL) flow/synth.tcl
 	mkdir -p build/logic
 	TMPDIR=/tmp yosys -q -c flow/synth.tcl > build/logic/synth.log
+
+# logic testbench in Icarus
+logic: build/rtl/tb_logic.vvp
+	vvp -n build/rtl/tb_logic.vvp
+
+build/rtl/tb_logic.vvp: $(RTL) tb/tb_logic.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s tb_logic -o $@ tb/tb_logic.sv rtl/bank.sv rtl/column.sv
 
 # user jobs
 typ: rtl
@@ -59,7 +67,7 @@ model:
 	@echo "make model: the real-number model is not built yet (see signoff/pending)"; exit 1
 
 # measurement tests
-test: all
+test: all logic
 	python3 -m pytest -q tests
 
 signoff: all

@@ -66,6 +66,10 @@ xsink5 col5 ibp5 vbn 0 colsink
 xdut5 vdd col5 ramp az en ibp5 out5 0 comparator
 xload5 outb5 out5 vdd 0 sg13g2_inv_1
 
+* Every node gets 100 TOhm to ground, so the operating point converges
+* without the transient fallback. It adds under 0.04 pA a node.
+.option rshunt=1e14
+
 .control
 save ramp az col1 col2 col3 col4 col5 out1 out2 out3 out4 out5
 tran 1n 18.5u 0 2n

@@ -28,9 +28,9 @@ acosim [ddecision_n dslope dpd dstart drst_n dclk]
 adac [dunf dovf dvalid dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 dconv dslope_out den drun daz dsel drst]
 + [underflow overflow valid c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 convert slope8x_in en_in run_in az_in sel_in rst_in] todac
 
-* Every node gets 1 TOhm to ground, so the power-down operating point,
-* where the comparator floats, converges.
-.option rshunt=1e12
+* Every node gets 100 TOhm to ground, so the power-down operating point
+* converges. It adds under 0.04 pA a node.
+.option rshunt=1e14
 
 * column
 XCOL vdda vdda_ramp vddc vdd 0 iref pd rst_in sel_in az_in run_in en_in slope8x_in decision_n col ramp column

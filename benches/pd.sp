@@ -21,9 +21,9 @@ Iref vdda iref PWL(0 1u {tpd} 1u {tpd+100n} 0)
 Rref iref 0 50Meg
 Cref iref 0 0.5p
 
-* Every node gets 1 TOhm to ground, so the comparator's operating point
-* converges. At 3.6 V this adds a few pA a node, under 1 nA in all.
-.option rshunt=1e12
+* Every node gets 100 TOhm to ground, so the operating point converges.
+* It adds under 0.04 pA a node.
+.option rshunt=1e14
 
 * photodiode
 XCPD pd 0 cap_cmim w=3.65u l=3.65u

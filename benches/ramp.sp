@@ -40,90 +40,144 @@ CBUS ramp vss 0.3p
 .param reset_level=1.3
 VC1 src1 vss PWL(0 {reset_level} 5.6u {reset_level} 6.1u {reset_level-0.0156} 18.4u {reset_level-0.0156} 18.5u {reset_level} 19.8u {reset_level} 20.0u {reset_level-0.0156})
 RC1 src1 col1 20k
-XS1 col1 ibp1 vbn vss colsink
+XS1 col1 sink1 vbn vss colsink
+VB1 ibp1 sink1 0
 XC1 vdd col1 ramp az_lv en_lv ibp1 out1 vss comparator
 XI1 decided1 out1 vdd vss sg13g2_inv_1
 VC2 src2 vss PWL(0 {reset_level} 5.6u {reset_level} 6.1u {reset_level-0.0469} 18.4u {reset_level-0.0469} 18.5u {reset_level} 19.8u {reset_level} 20.0u {reset_level-0.0469})
 RC2 src2 col2 20k
-XS2 col2 ibp2 vbn vss colsink
+XS2 col2 sink2 vbn vss colsink
+VB2 ibp2 sink2 0
 XC2 vdd col2 ramp az_lv en_lv ibp2 out2 vss comparator
 XI2 decided2 out2 vdd vss sg13g2_inv_1
 VC3 src3 vss PWL(0 {reset_level} 5.6u {reset_level} 6.1u {reset_level-0.0781} 18.4u {reset_level-0.0781} 18.5u {reset_level} 19.8u {reset_level} 20.0u {reset_level-0.0781})
 RC3 src3 col3 20k
-XS3 col3 ibp3 vbn vss colsink
+XS3 col3 sink3 vbn vss colsink
+VB3 ibp3 sink3 0
 XC3 vdd col3 ramp az_lv en_lv ibp3 out3 vss comparator
 XI3 decided3 out3 vdd vss sg13g2_inv_1
 VC4 src4 vss PWL(0 {reset_level} 5.6u {reset_level} 6.1u {reset_level-0.1094} 18.4u {reset_level-0.1094} 18.5u {reset_level} 19.8u {reset_level} 20.0u {reset_level-0.1094})
 RC4 src4 col4 20k
-XS4 col4 ibp4 vbn vss colsink
+XS4 col4 sink4 vbn vss colsink
+VB4 ibp4 sink4 0
 XC4 vdd col4 ramp az_lv en_lv ibp4 out4 vss comparator
 XI4 decided4 out4 vdd vss sg13g2_inv_1
 VC5 src5 vss PWL(0 {reset_level} 5.6u {reset_level} 6.1u {reset_level-0.1406} 18.4u {reset_level-0.1406} 18.5u {reset_level} 19.8u {reset_level} 20.0u {reset_level-0.1406})
 RC5 src5 col5 20k
-XS5 col5 ibp5 vbn vss colsink
+XS5 col5 sink5 vbn vss colsink
+VB5 ibp5 sink5 0
 XC5 vdd col5 ramp az_lv en_lv ibp5 out5 vss comparator
 XI5 decided5 out5 vdd vss sg13g2_inv_1
 VC6 src6 vss PWL(0 {reset_level} 5.6u {reset_level} 6.1u {reset_level-0.1719} 18.4u {reset_level-0.1719} 18.5u {reset_level} 19.8u {reset_level} 20.0u {reset_level-0.1719})
 RC6 src6 col6 20k
-XS6 col6 ibp6 vbn vss colsink
+XS6 col6 sink6 vbn vss colsink
+VB6 ibp6 sink6 0
 XC6 vdd col6 ramp az_lv en_lv ibp6 out6 vss comparator
 XI6 decided6 out6 vdd vss sg13g2_inv_1
 VC7 src7 vss PWL(0 {reset_level} 5.6u {reset_level} 6.1u {reset_level-0.2031} 18.4u {reset_level-0.2031} 18.5u {reset_level} 19.8u {reset_level} 20.0u {reset_level-0.2031})
 RC7 src7 col7 20k
-XS7 col7 ibp7 vbn vss colsink
+XS7 col7 sink7 vbn vss colsink
+VB7 ibp7 sink7 0
 XC7 vdd col7 ramp az_lv en_lv ibp7 out7 vss comparator
 XI7 decided7 out7 vdd vss sg13g2_inv_1
 VC8 src8 vss PWL(0 {reset_level} 5.6u {reset_level} 6.1u {reset_level-0.2344} 18.4u {reset_level-0.2344} 18.5u {reset_level} 19.8u {reset_level} 20.0u {reset_level-0.2344})
 RC8 src8 col8 20k
-XS8 col8 ibp8 vbn vss colsink
+XS8 col8 sink8 vbn vss colsink
+VB8 ibp8 sink8 0
 XC8 vdd col8 ramp az_lv en_lv ibp8 out8 vss comparator
 XI8 decided8 out8 vdd vss sg13g2_inv_1
 VC9 src9 vss PWL(0 {reset_level} 5.6u {reset_level} 6.1u {reset_level-0.2656} 18.4u {reset_level-0.2656} 18.5u {reset_level} 19.8u {reset_level} 20.0u {reset_level-0.2656})
 RC9 src9 col9 20k
-XS9 col9 ibp9 vbn vss colsink
+XS9 col9 sink9 vbn vss colsink
+VB9 ibp9 sink9 0
 XC9 vdd col9 ramp az_lv en_lv ibp9 out9 vss comparator
 XI9 decided9 out9 vdd vss sg13g2_inv_1
 VC10 src10 vss PWL(0 {reset_level} 5.6u {reset_level} 6.1u {reset_level-0.2969} 18.4u {reset_level-0.2969} 18.5u {reset_level} 19.8u {reset_level} 20.0u {reset_level-0.2969})
 RC10 src10 col10 20k
-XS10 col10 ibp10 vbn vss colsink
+XS10 col10 sink10 vbn vss colsink
+VB10 ibp10 sink10 0
 XC10 vdd col10 ramp az_lv en_lv ibp10 out10 vss comparator
 XI10 decided10 out10 vdd vss sg13g2_inv_1
 VC11 src11 vss PWL(0 {reset_level} 5.6u {reset_level} 6.1u {reset_level-0.3281} 18.4u {reset_level-0.3281} 18.5u {reset_level} 19.8u {reset_level} 20.0u {reset_level-0.3281})
 RC11 src11 col11 20k
-XS11 col11 ibp11 vbn vss colsink
+XS11 col11 sink11 vbn vss colsink
+VB11 ibp11 sink11 0
 XC11 vdd col11 ramp az_lv en_lv ibp11 out11 vss comparator
 XI11 decided11 out11 vdd vss sg13g2_inv_1
 VC12 src12 vss PWL(0 {reset_level} 5.6u {reset_level} 6.1u {reset_level-0.3594} 18.4u {reset_level-0.3594} 18.5u {reset_level} 19.8u {reset_level} 20.0u {reset_level-0.3594})
 RC12 src12 col12 20k
-XS12 col12 ibp12 vbn vss colsink
+XS12 col12 sink12 vbn vss colsink
+VB12 ibp12 sink12 0
 XC12 vdd col12 ramp az_lv en_lv ibp12 out12 vss comparator
 XI12 decided12 out12 vdd vss sg13g2_inv_1
 VC13 src13 vss PWL(0 {reset_level} 5.6u {reset_level} 6.1u {reset_level-0.3906} 18.4u {reset_level-0.3906} 18.5u {reset_level} 19.8u {reset_level} 20.0u {reset_level-0.3906})
 RC13 src13 col13 20k
-XS13 col13 ibp13 vbn vss colsink
+XS13 col13 sink13 vbn vss colsink
+VB13 ibp13 sink13 0
 XC13 vdd col13 ramp az_lv en_lv ibp13 out13 vss comparator
 XI13 decided13 out13 vdd vss sg13g2_inv_1
 VC14 src14 vss PWL(0 {reset_level} 5.6u {reset_level} 6.1u {reset_level-0.4219} 18.4u {reset_level-0.4219} 18.5u {reset_level} 19.8u {reset_level} 20.0u {reset_level-0.4219})
 RC14 src14 col14 20k
-XS14 col14 ibp14 vbn vss colsink
+XS14 col14 sink14 vbn vss colsink
+VB14 ibp14 sink14 0
 XC14 vdd col14 ramp az_lv en_lv ibp14 out14 vss comparator
 XI14 decided14 out14 vdd vss sg13g2_inv_1
 VC15 src15 vss PWL(0 {reset_level} 5.6u {reset_level} 6.1u {reset_level-0.4531} 18.4u {reset_level-0.4531} 18.5u {reset_level} 19.8u {reset_level} 20.0u {reset_level-0.4531})
 RC15 src15 col15 20k
-XS15 col15 ibp15 vbn vss colsink
+XS15 col15 sink15 vbn vss colsink
+VB15 ibp15 sink15 0
 XC15 vdd col15 ramp az_lv en_lv ibp15 out15 vss comparator
 XI15 decided15 out15 vdd vss sg13g2_inv_1
 VC16 src16 vss PWL(0 {reset_level} 5.6u {reset_level} 6.1u {reset_level-0.4844} 18.4u {reset_level-0.4844} 18.5u {reset_level} 19.8u {reset_level} 20.0u {reset_level-0.4844})
 RC16 src16 col16 20k
-XS16 col16 ibp16 vbn vss colsink
+XS16 col16 sink16 vbn vss colsink
+VB16 ibp16 sink16 0
 XC16 vdd col16 ramp az_lv en_lv ibp16 out16 vss comparator
 XI16 decided16 out16 vdd vss sg13g2_inv_1
 
 .control
 
 * run both conversions, one 10 ns count as the largest step
-save v(ramp) v(run) v(fast) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11) v(out12) v(out13) v(out14) v(out15) v(out16)
+save i(VB1) i(VB2) i(VB3) i(VB4) i(VB5) i(VB6) i(VB7) i(VB8) i(VB9) i(VB10) i(VB11) i(VB12) i(VB13) i(VB14) i(VB15) i(VB16) v(ramp) v(run) v(fast) v(out1) v(out2) v(out3) v(out4) v(out5) v(out6) v(out7) v(out8) v(out9) v(out10) v(out11) v(out12) v(out13) v(out14) v(out15) v(out16)
 tran 5n 22u 0 10n
+
+* each comparator's own bias current, from its column's sink
+meas tran ibias1 avg i(VB1) from=8u to=18u
+meas tran ibias2 avg i(VB2) from=8u to=18u
+meas tran ibias3 avg i(VB3) from=8u to=18u
+meas tran ibias4 avg i(VB4) from=8u to=18u
+meas tran ibias5 avg i(VB5) from=8u to=18u
+meas tran ibias6 avg i(VB6) from=8u to=18u
+meas tran ibias7 avg i(VB7) from=8u to=18u
+meas tran ibias8 avg i(VB8) from=8u to=18u
+meas tran ibias9 avg i(VB9) from=8u to=18u
+meas tran ibias10 avg i(VB10) from=8u to=18u
+meas tran ibias11 avg i(VB11) from=8u to=18u
+meas tran ibias12 avg i(VB12) from=8u to=18u
+meas tran ibias13 avg i(VB13) from=8u to=18u
+meas tran ibias14 avg i(VB14) from=8u to=18u
+meas tran ibias15 avg i(VB15) from=8u to=18u
+meas tran ibias16 avg i(VB16) from=8u to=18u
+let bias = vector(16)
+let bias[0] = ibias1
+let bias[1] = ibias2
+let bias[2] = ibias3
+let bias[3] = ibias4
+let bias[4] = ibias5
+let bias[5] = ibias6
+let bias[6] = ibias7
+let bias[7] = ibias8
+let bias[8] = ibias9
+let bias[9] = ibias10
+let bias[10] = ibias11
+let bias[11] = ibias12
+let bias[12] = ibias13
+let bias[13] = ibias14
+let bias[14] = ibias15
+let bias[15] = ibias16
+let bias_low = vecmin(bias)
+let bank_bias_ua = bias_low * 1e6
+echo "bank_bias_ua = $&bank_bias_ua"
 
 * write the tables
 wrdata ramp.txt v(ramp) v(run) v(fast)

@@ -93,7 +93,8 @@ Plan review
      - moderate
      - The counter and count bus are 11 bits, run L counts past the last code, and the code saturates
        at 0 and 1023 with flags.
-     - The logic's self-checking bench is not built yet.
+     - ``tb/tb_logic.sv`` covers crossings at the first and last counts in Icarus, run by ``make test``.
+       As a sign-off row it comes with the logic's bench, and stands in ``signoff/pending``.
    * - R13
      - Kickback from the bank's comparators onto the shared ramp.
      - noted
@@ -115,20 +116,25 @@ Later cases
    * - L1
      - Leakage through an open auto-zero switch moves x during a slow, hot conversion.
      - serious
-     - See the comparator's design notes.
-     - ``cmp_delay`` measures delay from the moment the ramp's rise equals the column's fall, at 1x.
+     - Each auto-zero switch is split in two, and the midpoint is tied to the preamplifier's tail while
+       az is open. The spread at ff_hot fell from 340 ns to 8.3 ns.
+     - ``cmp_delay`` with the real ramp at 1x, timed from the moment the ramp's rise equals the
+       column's fall, at every corner (row ``delay_spread``).
    * - L2
      - One 2 uA bias output cannot bias the bank's 16 comparators.
      - serious
      - vbn is distributed, and each column's ``colsink`` has its own 2 uA leg for its comparator.
-     - ``ramp`` bench biases its 16 comparators from their own sinks on one ``colbias``.
+     - ``ramp`` bench biases its 16 comparators from their own sinks on one ``colbias`` and prints the
+       smallest bias current (own row ``bank_bias``, at least 1.5 uA).
    * - L3
      - A 10-bit counter wraps before the last codes are captured at 1x.
      - serious
      - The counter, count bus and capture register are 11 bits.
-     - The logic's self-checking bench is not built yet.
+     - ``tb/tb_logic.sv`` checks codes at 1x with both flags in Icarus. As a sign-off row it comes with
+       the logic's bench, and stands in ``signoff/pending``.
    * - L4
      - With the clock stopped, pd does not reach the analog blocks.
      - serious
      - pd and rst_n force en, ramp_run, rst, sel and az low after the registers.
-     - The test with the clock stopped mid-convert comes with the logic's bench.
+     - ``tb/tb_logic.sv`` raises pd with the clock stopped mid-convert. As a sign-off row it comes with
+       the logic's bench, and stands in ``signoff/pending``.

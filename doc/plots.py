@@ -8,11 +8,10 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from measure import wave  # noqa: E402
-from measure.ramp import fit_window  # noqa: E402
+from measure.ramp import pulses, residual  # noqa: E402
 
 
 def column_plot(folder, output):
@@ -37,14 +36,14 @@ def column_plot(folder, output):
 
 
 def ramp_plot(folder, output):
-    data = wave.load(os.path.join(folder, "ramp1x.txt"), ["ramp"])
-    time, ramp = fit_window(data["time"], data["ramp"])
-    line = np.polyval(np.polyfit(time, ramp, 1), time)
+    data = wave.load(os.path.join(folder, "ramp.txt"), ["ramp", "run", "fast"])
+    start, end = pulses(data["time"], data["run"])[0]
+    grid, deviation, _ = residual(data["time"], data["ramp"], start, end)
     figure, axis = plt.subplots(figsize=(7, 3))
-    axis.plot(time * 1e6, (ramp - line) * 1e3)
+    axis.plot((grid - grid[0]) * 1e6, deviation * 1e3)
     axis.axhline(0.49, color="grey", linestyle="--")
     axis.axhline(-0.49, color="grey", linestyle="--")
-    axis.set_xlabel("time (us)")
+    axis.set_xlabel("time from 10 % of the swing (us)")
     axis.set_ylabel("deviation from best-fit line (mV)")
     axis.set_title("Ramp at 1x over 10 to 90 % of its swing, typical corner, schematic")
     axis.grid(alpha=0.3)

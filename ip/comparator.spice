@@ -14,7 +14,7 @@ XMI8 azp azb vss vss sg13_lv_nmos w=0.5u l=0.13u
 * summing node and hold cap
 XC1 x col cap_cmim w=16.3u l=16.3u                     $ 400 fF column branch
 XC2 x ramp cap_cmim w=16.3u l=16.3u                    $ 400 fF ramp branch
-XCY y vss cap_cmim w=63.2u l=63.2u                     $ 6 pF hold keeps kT/C of y and its leakage drift small
+XCY y vss cap_cmim w=51.6u l=51.6u                     $ 4 pF hold keeps kT/C of y small
 
 * bias reference
 XMB0 pb pb vdd vdd sg13_lv_pmos w=5u l=2u ng=5          $ 2 uA reference, five 0.4 uA units
@@ -38,7 +38,7 @@ XMS1 d1 pb vdd vdd sg13_lv_pmos w=8u l=2u ng=8          $ 3.2 uA bleeder, eight 
 XMS2 d2 pb vdd vdd sg13_lv_pmos w=8u l=2u ng=8
 XMU1 d1 en vdd vdd sg13_lv_pmos w=0.3u l=0.5u           $ holds the loads off in power-down
 XMU2 d2 en vdd vdd sg13_lv_pmos w=0.3u l=0.5u
-XCP1 d1 vss cap_cmim w=12u l=12u                        $ output pole near 10 MHz limits noise
+XCP1 d1 vss cap_cmim w=12u l=12u                        $ output pole near 5 MHz limits noise
 XCP2 d2 vss cap_cmim w=12u l=12u
 
 * Auto-zero switches, each split in two. While az is open the midpoint is
@@ -52,7 +52,7 @@ XSP3 m1 azb x vdd sg13_lv_pmos w=1u l=0.13u
 XST1 m1 azb tail vss sg13_lv_nmos w=1u l=0.13u          $ midpoint tie
 XDN1 x azb x vss sg13_lv_nmos w=0.5u l=0.13u
 XDP1 x azp x vdd sg13_lv_pmos w=0.5u l=0.13u
-XRZ2 d2 z2 vss rhigh w=0.5u l=10u                       $ 4 pF at y needs less
+XRZ2 d2 z2 vss rhigh w=0.5u l=10u                       $ the hold cap at y needs less
 XSN2 z2 azp m2 vss sg13_lv_nmos w=2u l=0.13u
 XSP2 z2 azb m2 vdd sg13_lv_pmos w=2u l=0.13u
 XSN4 m2 azp y vss sg13_lv_nmos w=1u l=0.13u

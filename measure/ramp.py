@@ -33,8 +33,8 @@ def pulses(time, control):
     return found
 
 
-def fit(time, ramp, start, end):
-    """Slope and largest deviation from the least-squares line between 10 and 90 % of full scale.
+def residual(time, ramp, start, end):
+    """Even grid over 10 to 90 % of full scale, the deviation from the least-squares line on it, and the slope.
 
     The window is taken on the ramp itself, from its level when the reset opens.
     A ramp that does not rise by 90 % of full scale before the reset closes is an error.
@@ -53,8 +53,13 @@ def fit(time, ramp, start, end):
     grid = np.linspace(low, high, GRID_POINTS)
     samples = np.interp(grid, times, values)
     slope, offset = np.polyfit(grid - low, samples, 1)
-    residual = samples - (slope * (grid - low) + offset)
-    return float(slope), float(np.max(np.abs(residual)))
+    return grid, samples - (slope * (grid - low) + offset), float(slope)
+
+
+def fit(time, ramp, start, end):
+    """Slope and largest deviation from the least-squares line between 10 and 90 % of full scale."""
+    _, deviation, slope = residual(time, ramp, start, end)
+    return slope, float(np.max(np.abs(deviation)))
 
 
 def decided(time, outputs, start, end):

@@ -8,10 +8,10 @@
 //           slope8x_out, en, ramp_run, az, sel_in, rst_in}
 // decision_n is the comparator output after sg13g2_inv_1, so it is active low.
 module cosim #(
-  parameter int LATENCY_8X = 18,
-  parameter int LATENCY_1X = 36,
+  parameter int LATENCY_8X = 20,
+  parameter int LATENCY_1X = 39,
   parameter bit FALLING_8X = 1'b0,
-  parameter bit FALLING_1X = 1'b1
+  parameter bit FALLING_1X = 1'b0
 ) (
   input  wire [5:0]  din,
   output wire [19:0] dout

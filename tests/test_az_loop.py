@@ -84,6 +84,7 @@ def test_missing_tables_fail(tmp_path):
     result = subprocess.run([sys.executable, "-m", "measure.az_loop"], env={"SIGNOFF_DIR": str(tmp_path), "PATH": ""},
                             capture_output=True, text=True)
     assert result.returncode != 0
+    assert "measure error" in result.stderr
 
 
 def test_garbled_table_fails(tmp_path):
@@ -93,3 +94,4 @@ def test_garbled_table_fails(tmp_path):
     result = subprocess.run([sys.executable, "-m", "measure.az_loop"], env={"SIGNOFF_DIR": str(tmp_path), "PATH": ""},
                             capture_output=True, text=True)
     assert result.returncode != 0
+    assert "measure error" in result.stderr

@@ -68,6 +68,7 @@ def test_missing_table_fails(tmp_path):
     result = subprocess.run([sys.executable, "-m", "measure.cmp_delay"], env={"SIGNOFF_DIR": str(tmp_path), "PATH": ""},
                             capture_output=True, text=True)
     assert result.returncode != 0
+    assert "measure error" in result.stderr
 
 
 def test_garbled_table_fails(tmp_path):
@@ -76,3 +77,4 @@ def test_garbled_table_fails(tmp_path):
     result = subprocess.run([sys.executable, "-m", "measure.cmp_delay"], env={"SIGNOFF_DIR": str(tmp_path), "PATH": ""},
                             capture_output=True, text=True)
     assert result.returncode != 0
+    assert "measure error" in result.stderr

@@ -63,3 +63,4 @@ def test_missing_tables_fail(tmp_path):
                             env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TEMP": "27", "PATH": ""},
                             capture_output=True, text=True)
     assert result.returncode != 0
+    assert "measure error" in result.stderr

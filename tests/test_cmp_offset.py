@@ -49,6 +49,7 @@ def test_garbled_table_fails(tmp_path):
     result = subprocess.run([sys.executable, "-m", "measure.cmp_offset"], env={"SIGNOFF_DIR": str(tmp_path), "PATH": ""},
                             capture_output=True, text=True)
     assert result.returncode != 0
+    assert "measure error" in result.stderr
 
 
 def test_missing_table_fails(tmp_path):
@@ -56,3 +57,4 @@ def test_missing_table_fails(tmp_path):
     result = subprocess.run([sys.executable, "-m", "measure.cmp_offset"], env={"SIGNOFF_DIR": str(tmp_path), "PATH": ""},
                             capture_output=True, text=True)
     assert result.returncode != 0
+    assert "measure error" in result.stderr

@@ -172,4 +172,5 @@ def test_garbled_table_exits_nonzero(tmp_path):
     result = subprocess.run([sys.executable, "-m", "measure.ramp"], cwd=ROOT, capture_output=True,
                             text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode != 0
+    assert "measure error" in result.stderr
     assert "inl_mv" not in result.stdout

@@ -33,15 +33,15 @@ yet. The corners are tt (27 C, 3.3 V and 1.2 V), ss_cold (-20 C, 3.0 V and 1.08 
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 | --- | --- | --- | --- | --- | --- |
-| code error, 8x, three levels | within 2 counts | 0.00 to 0.84 | 0.25 to 0.84 | -1.14 to 0.90 | column |
+| code error, 8x, three levels | within 2 counts | -1.00 to -0.17 | 0.99 to 1.51 | -0.92 to -0.87 | column |
 | decisions per conversion | exactly 1 | 1 | 1 | 1 | column |
-| ramp INL, 1x, 10 to 90 % | 0.49 mV | see the datasheet | | | ramp |
-| comparator delay spread, 1x | 10 ns | 6.86 | 1.25 | 340 (unmet) | cmp_delay |
-| comparator noise at the column | 300 uV rms | 265 | 212 | 319 (unmet) | cmp_noise |
-| residual offset, mean + 3 sigma, 30 seeds | 3 mV | 2.67 | | | cmp_offset |
-| auto-zero loop phase margin | 60 deg | 96 | 85 | 94 | az_loop |
-| column power, ramp excluded | 90 uW | 51.8 | | | power |
-| analog power-down current | 100 nA | 3.5 | 0.9 | 68 | pd |
+| ramp INL, 1x, 10 to 90 % | 0.49 mV | 0.219 | 0.215 | 0.223 | ramp |
+| comparator delay spread, 1x | under 10 ns | 1.03 | 0.58 | 8.24 | cmp_delay |
+| comparator noise at the column | 300 uV rms | 228 | 186 | 275 | cmp_noise |
+| residual offset, mean and 3 sigma, 30 seeds | within 3 mV | -2.42 to 1.71 | | | cmp_offset |
+| auto-zero loop phase margin | at least 60 deg | 83 | 76 | 88 | az_loop |
+| column power, ramp excluded | 90 uW | 51.6 | | | power |
+| analog power-down current | 100 nA | 2.8 | 1.1 | 50.2 | pd |
 
 The datasheet (doc/datasheet.md) gives every figure with its run, and lists what was not run. The rows
 still open stand in `signoff/pending`, which CI prints.

@@ -7,18 +7,32 @@ schematic runs of the named bench through `signoff sim`.
 
 **Power-down operating point did not converge.** The column bench starts in power-down, where the
 comparator's internal nodes float behind its cut devices, and ngspice failed every gmin and source
-step. The bench now gives every node 1 TOhm to ground (`rshunt`), which converges at once and adds
-about 1 pA at x. The comparator itself still needs a defined power-down level on those nodes.
+step. A shunt on every node (`rshunt`) of 100 TOhm converges and adds under 0.04 pA a node, and the
+column and power-down benches use it. 1 TOhm converged too, but a shunt that size is comparable with
+the leakage that the power-down and drift figures look for.
 
 **Code 15 counts high at 8x.** The first column run at tt read codes about 14.7 counts above the
 expected ones, because the latency L of 4 cycles did not cover the comparator's delay of about 150 ns
-at 8x. The brightest level never decided, because convert ended before the comparator did. L at 8x is
-now 18 cycles, and the ramp is released on the rising edge, which centres the error at tt.
+at 8x. The brightest level never decided, because convert ended before the comparator did. L at 8x was
+set to 18 cycles from that run.
+
+**Code error of 1.99 counts at ss_cold.** After the comparator's pole capacitors grew, the delay at
+8x was about 190 ns at tt and 19 ns longer at ss_cold. With L centred at tt (19 cycles, falling edge)
+the code error spanned -0.44 to 0 at tt but 1.39 to 1.99 at ss_cold, at the limit. L is now 20 cycles
+on the rising edge, which centres the error across the corners (-1.00 to -0.17 at tt, 0.99 to 1.51 at
+ss_cold, -0.92 to -0.87 at ff_hot). The corner change of the delay is about six times the plan's
+budget, and a faster decision stage is the fix at the cause.
 
 **Column drift read as 0.3 count.** The ramp's slope drives about 80 nA into the column line through
 C2 and C1 in series, so the column steps by about 1 mV when the ramp starts. That step is the same for
 every level. The drift figure is now taken from a tenth of the way into convert to its end, so it
 shows what the photocurrent and the line still do during the ramp.
+
+**Photodiode droop during convert, open.** In the column bench the photodiode falls by about
+0.3 mV/us during convert at both slopes, about 7 pA into its 24 fF, which reads as 0.08 to 0.12 count
+at 8x and 4 to 5 counts over a 1x convert. The pixel alone with its sink and a discharge pulse shows no
+such droop, and the shunt was ruled out by runs at 1 TOhm and 100 TOhm that gave the same drift. The
+cause is not found yet. The 8x figure is at the 0.1 count that the design review set for the drift.
 
 ## Logic
 
@@ -50,10 +64,33 @@ Larger mirrors (2u/4u) and decision devices (1.2u/16u), and a cross-coupled exce
 so its lag grows with the sweep rate. The offset sweep runs at 0.25 mV/us, and part of the printed
 hysteresis is still this lag.
 
-**Delay spread of 340 ns at ff_hot, not fixed.** x drifts by about 17 mV at the column over 9 us after
-az opens at 85 C, most likely leakage through the open 0.13 um auto-zero switches and their dummies.
-The high levels decide early. A split switch with a quiet midpoint or longer switches are the next
-step.
+**Delay spread of 340 ns at ff_hot.** x drifted by about 17 mV at the column over 9 us after az opened
+at 85 C, through the open 0.13 um auto-zero switches and their dummies, and the high levels decided
+early. Each auto-zero switch is now two in series (outer 2 um, inner 1 um), and while az is open a 1 um
+nmos ties their midpoint to the preamplifier's tail, so both devices next to x are reverse biased and
+the outer one leaks into the tail. The spread at ff_hot fell to 8.3 ns (`cmp_delay`, real ramp at 1x).
+About 19 pA still reaches x at ff_hot, mostly the input transistor's gate-drain overlap and the pmos
+junctions, about 0.4 mV at the column over the ramp. The tie turns on as the inner switch turns off,
+with no break-before-make, and only the 30-seed run at tt covers its spread.
 
-**Noise of 319 uV at ff_hot, not fixed.** The preamplifier's share is 253 uV there, because its output
-pole sits near 6 MHz and flicker noise above 13 kHz adds to it.
+**Outer auto-zero switches at 4 um.** One of 30 offset seeds read about -4 mV, outside the sweep, most
+likely from the outer switch's charge reaching x through the inner one as it turns off. They are back
+at 2 um, and all 30 seeds pass.
+
+**Tie switches at 0.3 um.** The noise bench's held operating point at ss_cold failed Newton, and the
+transient fallback landed off the auto-zero point, which the bench's hold check caught. They are 1 um.
+
+**y on 6 pF.** The ff_hot spread only went from 8.24 to 7.71 ns and the noise from 275 to 271 uV, while
+the auto-zero residual at ss_cold grew about tenfold to 0.27 mV. y stays on 4 pF.
+
+**Noise of 319 uV at ff_hot.** The preamplifier's share was 253 uV with its output pole near 6 MHz. The
+pole capacitors are now 12 um square (about 216 fF each), which puts the pole near 5 MHz at ff and the
+preamplifier's share at 194 uV. Flicker noise is only about 2 % of it. The rest is the channel noise of
+the input pair and the bleeders and the gates' shot noise. The noise at ff_hot is now 275 uV. The
+delay grew by about 8 ns at 1x and stays nearly equal across levels.
+
+**Power-down operating point.** The comparator's cut stacks left nr, tailc, tac and the decision latch
+floating in power-down. Pull-downs driven from en now hold them, and the comparator alone converges
+with en low at every corner. The tail's cut had to shrink to 2u/1u, because the pull-down on tailc
+doubled the leakage through the old 8u/0.5u cut at ff_hot. The whole column still failed its operating
+point at tt without help, so its benches keep a 100 TOhm shunt on every node.
