@@ -1,8 +1,6 @@
 """Auto-zero loop measurement"""
 
 import math
-import subprocess
-import sys
 
 import numpy as np
 import pytest
@@ -79,19 +77,13 @@ def test_loop_matrix_recovers_gain():
     assert np.all(np.angle(values[0]) == pytest.approx(0, abs=1e-3))
 
 
-def test_missing_tables_fail(tmp_path):
+def test_missing_tables_fail(tmp_path, run_failing):
     print("checking that missing tables fail")
-    result = subprocess.run([sys.executable, "-m", "measure.az_loop"], env={"SIGNOFF_DIR": str(tmp_path), "PATH": ""},
-                            capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "measure error" in result.stderr
+    run_failing("az_loop")
 
 
-def test_garbled_table_fails(tmp_path):
+def test_garbled_table_fails(tmp_path, run_failing):
     print("checking that a garbled table fails")
     for node in az_loop.NODES:
         (tmp_path / f"az_inject_{node}.txt").write_text("1000 1 1000 x\n")
-    result = subprocess.run([sys.executable, "-m", "measure.az_loop"], env={"SIGNOFF_DIR": str(tmp_path), "PATH": ""},
-                            capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "measure error" in result.stderr
+    run_failing("az_loop")

@@ -1,7 +1,5 @@
 """Delay and spread measurement"""
 
-import subprocess
-import sys
 
 import numpy as np
 import pytest
@@ -63,18 +61,12 @@ def test_flat_column_fails():
         cmp_delay.delay(time, ramp, np.full_like(column, 1.5), out, az)
 
 
-def test_missing_table_fails(tmp_path):
+def test_missing_table_fails(tmp_path, run_failing):
     print("checking that a missing table fails")
-    result = subprocess.run([sys.executable, "-m", "measure.cmp_delay"], env={"SIGNOFF_DIR": str(tmp_path), "PATH": ""},
-                            capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "measure error" in result.stderr
+    run_failing("cmp_delay")
 
 
-def test_garbled_table_fails(tmp_path):
+def test_garbled_table_fails(tmp_path, run_failing):
     print("checking that a table with too few columns fails")
     (tmp_path / "delay.txt").write_text("0 0 0 1.2\n1e-9 0 1e-9 1.2\n")
-    result = subprocess.run([sys.executable, "-m", "measure.cmp_delay"], env={"SIGNOFF_DIR": str(tmp_path), "PATH": ""},
-                            capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "measure error" in result.stderr
+    run_failing("cmp_delay")

@@ -1,8 +1,6 @@
 """Noise measurement"""
 
 import math
-import subprocess
-import sys
 
 import numpy as np
 import pytest
@@ -57,10 +55,6 @@ def test_share_outside_range_fails():
         cmp_noise.budget(1e-4, 1e-12, 4e-12, 1.2, 300.0)
 
 
-def test_missing_tables_fail(tmp_path):
+def test_missing_tables_fail(tmp_path, run_failing):
     print("checking that missing tables fail")
-    result = subprocess.run([sys.executable, "-m", "measure.cmp_noise"],
-                            env={"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_TEMP": "27", "PATH": ""},
-                            capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "measure error" in result.stderr
+    run_failing("cmp_noise", SIGNOFF_TEMP="27")

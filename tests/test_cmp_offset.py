@@ -1,7 +1,5 @@
 """Offset and hysteresis measurement"""
 
-import subprocess
-import sys
 
 import numpy as np
 import pytest
@@ -43,18 +41,12 @@ def test_no_decision_fails():
         cmp_offset.offset_and_hysteresis(time, column, np.zeros_like(out), az)
 
 
-def test_garbled_table_fails(tmp_path):
+def test_garbled_table_fails(tmp_path, run_failing):
     print("checking that a garbled table fails")
     (tmp_path / "offset.txt").write_text("0 1.5 0 0 0 1.2\n1e-9 nan? 1e-9 0 1e-9 1.2\n")
-    result = subprocess.run([sys.executable, "-m", "measure.cmp_offset"], env={"SIGNOFF_DIR": str(tmp_path), "PATH": ""},
-                            capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "measure error" in result.stderr
+    run_failing("cmp_offset")
 
 
-def test_missing_table_fails(tmp_path):
+def test_missing_table_fails(tmp_path, run_failing):
     print("checking that a missing table fails")
-    result = subprocess.run([sys.executable, "-m", "measure.cmp_offset"], env={"SIGNOFF_DIR": str(tmp_path), "PATH": ""},
-                            capture_output=True, text=True)
-    assert result.returncode != 0
-    assert "measure error" in result.stderr
+    run_failing("cmp_offset")

@@ -1,8 +1,6 @@
 """Ramp measurement"""
 
 import os
-import subprocess
-import sys
 
 import numpy as np
 import pytest
@@ -166,11 +164,8 @@ def test_missing_table_fails(tmp_path, monkeypatch):
         ramp.measure()
 
 
-def test_garbled_table_exits_nonzero(tmp_path):
+def test_garbled_table_exits_nonzero(tmp_path, run_failing):
     print("checking that a garbled table ends the script with an error")
     (tmp_path / "ramp.txt").write_text(open(os.path.join(CASES, "ramp_garbled.txt")).read())
-    result = subprocess.run([sys.executable, "-m", "measure.ramp"], cwd=ROOT, capture_output=True,
-                            text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
-    assert result.returncode != 0
-    assert "measure error" in result.stderr
+    result = run_failing("ramp")
     assert "inl_mv" not in result.stdout
