@@ -51,7 +51,7 @@ corners: rtl synth
 	  done; \
 	done
 
-# middle level stepped by tenths of a count at 8x
+# middle level at 11 levels 0.094 count apart at 8x, spanning about one count
 STEPS := 3.5000e-09,3.5055e-09,3.5110e-09,3.5165e-09,3.5220e-09,3.5275e-09,3.5330e-09,3.5385e-09,3.5440e-09,3.5495e-09,3.5550e-09
 
 steps: rtl

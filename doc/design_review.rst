@@ -45,7 +45,10 @@ Plan review
        levels never decided.
      - serious
      - The bench photocurrent is a pulse with real edges inside the integrate phase.
-     - ``column`` bench prints ``drift_counts`` for each conversion.
+     - ``column`` bench prints ``drift_counts`` for each conversion, judged by the own row
+       ``column_drift`` against the review's 0.1 count. Missed at tt: 0.08 to 0.12 count from a droop of
+       the photodiode during convert whose cause is open (see the design notes). Listed in
+       ``signoff/pending``.
    * - R5
      - The column was feared to reset too low at ss for the sink to stay saturated. An operating point
        did not confirm it.
@@ -86,8 +89,10 @@ Plan review
      - With a whole-cycle latency the quantisation error spans a full count.
      - serious
      - ramp_run is released on the clock edge that leaves about half a cycle over at tt.
-     - A run of the ``column`` bench at tt, 8x, with the level stepped in tenths of a count
-       (``make steps``), recorded in the datasheet.
+     - A run of the ``column`` bench at tt, 8x, with the middle level at 11 levels 0.094 count apart
+       (``make steps``, schematic). Every step read code 66, with errors from -1.11 to -0.17 count:
+       the review's +-0.75 count is missed, because L centres the error over the corners rather than
+       at tt. Listed in ``signoff/pending`` as ``review_quantisation``.
    * - R12
      - With code = count - L, late crossings read as overflow and early ones wrapped.
      - moderate

@@ -1,4 +1,9 @@
-"""Datasheet plots"""
+"""Datasheet plots.
+
+Generates doc/column_tt.png from a run folder of the column bench at tt and 8x, and
+doc/ramp_inl_tt.png from a run folder of the ramp bench at tt, both on the schematic:
+    python3 doc/plots.py --column <folder> --ramp <folder>
+"""
 
 import argparse
 import os

@@ -35,6 +35,7 @@ yet. The corners are tt (27 C, 3.3 V and 1.2 V), ss_cold (-20 C, 3.0 V and 1.08 
 | --- | --- | --- | --- | --- | --- |
 | code error, 8x, three levels | within 2 counts | -1.00 to -0.17 | 0.99 to 1.51 | -0.92 to -0.87 | column |
 | decisions per conversion | exactly 1 | 1 | 1 | 1 | column |
+| column drift during convert, 8x | 0.1 count, own row | 0.08 to 0.12 | 0.01 to 0.03 | 0.03 to 0.04 | column |
 | ramp INL, 1x, 10 to 90 % | 0.49 mV | 0.219 | 0.215 | 0.223 | ramp |
 | comparator delay spread, 1x | under 10 ns | 1.03 | 0.58 | 8.24 | cmp_delay |
 | comparator noise at the column | 300 uV rms | 228 | 186 | 275 | cmp_noise |

@@ -32,7 +32,23 @@ shows what the photocurrent and the line still do during the ramp.
 0.3 mV/us during convert at both slopes, about 7 pA into its 24 fF, which reads as 0.08 to 0.12 count
 at 8x and 4 to 5 counts over a 1x convert. The pixel alone with its sink and a discharge pulse shows no
 such droop, and the shunt was ruled out by runs at 1 TOhm and 100 TOhm that gave the same drift. The
-cause is not found yet. The 8x figure is at the 0.1 count that the design review set for the drift.
+cause is not found yet. Diagnostic copies of the column deck at tt and 8x, with 0 V sources splitting
+the photodiode node, show that the source follower's gate draws about 4 pA on average during convert,
+the reset device under 0.1 pA, and that the droop stays the same with absolute tolerances a thousand
+times tighter, with method=trap set in place of gear, and with a time step of 0.1 ns. With the comparator's
+column input tied to a fixed source at the column's level the droop falls to 0.006 mV/us, so the
+comparator's side of the column drives it; the follower alone draws no DC gate current at that bias.
+These diagnostic decks were copies, not committed. The drift at tt reads 0.08 to 0.12 count at 8x
+against the review's 0.1 count, and the own row `column_drift` stands in `signoff/pending` until the
+cause is found and fixed.
+
+**Quantisation error at tt outside +-0.75 count.** `make steps` (column bench, tt, 8x, middle level
+over 11 levels 0.094 count apart, schematic) read code 66 at every level, errors -1.11 to -0.17
+count. Cause: L and the release edge centre the code error over the three corners, because the
+comparator's delay at 8x changes by about 1.9 counts from tt to ss_cold, so tt sits half a count low.
+Releasing the ramp on the falling edge would centre tt but move ss_cold (0.99 to 1.51 count at three
+levels) towards and past 2 counts. Not fixed: it needs a smaller change of the delay over the corners,
+and stands in `signoff/pending` as `review_quantisation`.
 
 ## Logic
 
