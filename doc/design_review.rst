@@ -122,7 +122,7 @@ Later cases
      - Leakage through an open auto-zero switch moves x during a slow, hot conversion.
      - serious
      - Each auto-zero switch is split in two, and the midpoint is tied to the preamplifier's tail while
-       az is open. The spread at ff_hot fell from 340 ns to 8.3 ns.
+       az is open. The spread at ff_hot fell from 340 ns to 8.24 ns (cmp_delay, schematic).
      - ``cmp_delay`` with the real ramp at 1x, timed from the moment the ramp's rise equals the
        column's fall, at every corner (row ``delay_spread``).
    * - L2
