@@ -8,17 +8,24 @@ from measure import wave
 
 LEVELS = 5
 
+# the 1x conversion ends and the 8x one begins when the ramp is reset at 18.5 us
+SLOPE_WINDOWS = (("1x", 0.0, 18.5e-6), ("8x", 18.5e-6, None))
 
-def delay(time, ramp, column, out, az):
+
+def delay(time, ramp, column, out, az, start=None, stop=None):
     """Time from the ramp's rise matching the column's fall to out crossing half its swing.
 
-    Both changes are taken from the values at the moment az opened. Only the
-    run after az opens counts, because the column dips while the bias starts.
+    Both changes are taken from the values at the moment az opened after start.
+    Only the run after az opens counts, because the column dips while the
+    bias starts, and a decision must come before stop.
     """
-    opened = wave.crossing(time, az, max(az) / 2, rising=False)
+    opened = wave.crossing(time, az, max(az) / 2, rising=False, after=start)
+    if stop is not None and opened >= stop:
+        raise wave.MeasureError("az does not open inside the window")
+    end = time[-1] if stop is None else stop
+    inside = (time >= opened) & (time <= end)
     rise = ramp - wave.at(time, ramp, opened)
-    fall = wave.at(time, column, opened) - column
-    fall = np.where(time >= opened, fall, 0.0)
+    fall = np.where(inside, wave.at(time, column, opened) - column, 0.0)
     if max(fall) < 1e-3:
         raise wave.MeasureError("column never falls")
     settled = time[int(np.argmax(fall >= 0.99 * max(fall)))]
@@ -29,6 +36,8 @@ def delay(time, ramp, column, out, az):
         raise wave.MeasureError("out already high when the column settles")
     equal = wave.crossing(time, rise - fall, 0.0, rising=True, after=settled)
     decision = wave.crossing(time, out, high / 2, rising=True, after=settled)
+    if decision > end:
+        raise wave.MeasureError("no decision inside the window")
     return decision - equal
 
 
@@ -42,12 +51,15 @@ def spread(delays):
 def measure():
     names = ["ramp", "az"] + [f"{kind}{index}" for index in range(1, LEVELS + 1) for kind in ("col", "out")]
     table = wave.load(os.path.join(wave.run_dir(), "delay.txt"), names)
-    delays = []
-    for index in range(1, LEVELS + 1):
-        value = delay(table["time"], table["ramp"], table[f"col{index}"], table[f"out{index}"], table["az"])
-        wave.emit("delay_ns", value * 1e9)
-        delays.append(value)
-    wave.emit("spread_ns", spread(delays) * 1e9)
+    for slope, start, stop in SLOPE_WINDOWS:
+        delays = [delay(table["time"], table["ramp"], table[f"col{index}"], table[f"out{index}"], table["az"],
+                        start, stop) for index in range(1, LEVELS + 1)]
+        print(f"{slope} delays: " + " ".join(f"{value * 1e9:.2f}" for value in delays) + " ns")
+        wave.emit(f"delay_{slope}_ns", float(np.mean(delays)) * 1e9)
+        if slope == "1x":
+            wave.emit("spread_ns", spread(delays) * 1e9)
+        else:
+            wave.emit("spread_8x_ns", spread(delays) * 1e9)
 
 
 if __name__ == "__main__":

@@ -61,6 +61,37 @@ def test_flat_column_fails():
         cmp_delay.delay(time, ramp, np.full_like(column, 1.5), out, az)
 
 
+def two_conversions(delay_first, delay_second):
+    """A 1x conversion as above, then a second one with az from 18.6 to 19.6 us and the ramp from 20.4 us."""
+    time, ramp, column, out, az = column_run(0.25, delay_first)
+    time = np.arange(0, 23e-6, 1e-9)
+    first = time < 18.5e-6
+    az = np.where((time < 4e-6) | ((time > 18.6e-6) & (time < 19.6e-6)), 1.2, 0.0)
+    ramp = np.where(first, np.where(time > 5e-6, (time - 5e-6) * SLOPE, 0.0),
+                    np.where(time > 20.4e-6, (time - 20.4e-6) * 8 * SLOPE, 0.0))
+    column = np.where(first, np.where(time > 4.4e-6, 1.25, 1.5), np.where(time > 19.9e-6, 1.25, 1.5))
+    out = np.where(first, time > 5e-6 + 0.25 / SLOPE + delay_first,
+                   time > 20.4e-6 + 0.25 / (8 * SLOPE) + delay_second) * 1.2
+    return time, ramp, column, out, az
+
+
+def test_windows_pick_each_conversion():
+    print("checking 300 ns at 1x and 80 ns at 8x in one table, and the reverse order of sizes")
+    table = two_conversions(300e-9, 80e-9)
+    assert cmp_delay.delay(*table, start=0.0, stop=18.5e-6) == pytest.approx(300e-9, abs=2e-9)
+    assert cmp_delay.delay(*table, start=18.5e-6) == pytest.approx(80e-9, abs=2e-9)
+    table = two_conversions(60e-9, 150e-9)
+    assert cmp_delay.delay(*table, start=0.0, stop=18.5e-6) == pytest.approx(60e-9, abs=2e-9)
+    assert cmp_delay.delay(*table, start=18.5e-6) == pytest.approx(150e-9, abs=2e-9)
+
+
+def test_decision_after_window_fails():
+    print("checking that a 1x decision after the window's end fails")
+    table = two_conversions(300e-9, 80e-9)
+    with pytest.raises(wave.MeasureError):
+        cmp_delay.delay(*table, start=0.0, stop=9e-6)
+
+
 def test_missing_table_fails(tmp_path, run_failing):
     print("checking that a missing table fails")
     run_failing("cmp_delay")

@@ -110,3 +110,64 @@ floating in power-down. Pull-downs driven from en now hold them, and the compara
 with en low at every corner. The tail's cut had to shrink to 2u/1u, because the pull-down on tailc
 doubled the leakage through the old 8u/0.5u cut at ff_hot. The whole column still failed its operating
 point at tt without help, so its benches keep a 100 TOhm shunt on every node.
+
+## Comparator, faster decision stage
+
+The notes below come from a diagnostic copy of the comparator driven by a linear 8x ramp (0.39 V/us
+at the column) and from the `cmp_delay`, `cmp_noise`, `az_loop` and `cmp_offset` benches, all on the
+schematic. The diagnostic decks were scratch copies and are not committed.
+
+**Delay of 190 ns at 8x, most of it in the decision stage.** With the comparator alone at tt, the
+preamplifier's outputs crossed 23 ns after the ramp met the column, the decision stage 130 ns later and
+out 16 ns after that. The decision stage ran on a 1:1 copy of the 0.8 uA diode current through
+1.2/16 um devices whose cross-coupled pair was only 2.5 % stronger than the diodes, so it integrated its
+input for a long time before it regenerated. The mirrors now copy the diode current at 2:1, the
+decision devices are 2.4/8 um (the same gate area) and the post-amplifier runs on 2 uA.
+
+**Hysteresis lost with 4 um decision devices.** The first shorter decision stage (2.4/4 um with a
+2.5 % excess) read 0.004 mV of hysteresis at tt, because the devices' output conductance cancelled the
+small excess of the cross-coupled pair. At L = 8 um a 4 % excess gave 0.73 mV at tt but about 0.15 mV at
+ff_hot. The excess is now 6 %, which keeps 0.68 mV at ff_hot and gives 1.66 mV at tt (nominal runs of
+the offset bench).
+
+**Diode current moved sixfold over the corners.** The preamplifier's 8 uA tail was a weak-inversion
+copy of its reference at L = 1 um, with its drain 0.21 V above vss at ss_cold and 0.48 V at ff_hot
+while the reference diode sat near 0.3 V. Drain-induced threshold shift moved the tail to 6.97, 8.57
+and 10.27 uA at ss_cold, tt and ff_hot, and because the bleeders take a fixed 80 % of each branch the
+diode currents were 0.32, 1.07 and 1.87 uA. The preamplifier's pole, and so its delay, followed them
+(51, 23 and 13 ns). A longer tail alone (L = 4 um) still gave 7.45 to 9.93 uA. Two changes fixed it:
+the tail and its reference are 4/4 um units in moderate inversion, and the bleeders' gate is set by a
+replica of the tail and an input device, whose drain sits where the tail's does, so the bleeders move
+with the tail. The diode currents are now 0.70, 1.06 and 1.26 uA.
+
+**Delay spread of 9.4 ns at ff_hot with 12/0.5 um input devices.** Shortening the input devices
+raised the leakage into x while x waits below its trip point: x rose by 19 to 43 uV/us at ff_hot with
+the column 0.2 to 0.45 V below reset, against 0.6 uV/us at the trip point. Most of it follows the
+input device's gate-drain overlap, as a 3/0.5 um device showed. The input devices are now 8/0.4 um,
+and the spread at ff_hot is 3.8 ns.
+
+**Tail starved at ss_cold.** With 0.25 um input devices the tail's drain fell to 0.09 V at ss_cold,
+because the short device's threshold is higher. 0.4 um keeps it near 0.15 V. The tail's cut device
+was removed, since parking nb at vss already turns the tail off in power-down, and a pull-down holds
+the tail instead.
+
+**Operating point failed at tt in `cmp_delay`.** The cut loads' source node, the replica's source and
+the tail floated in power-down between devices that were all off. Each now has a small pull-down
+driven from en.
+
+**Noise bench's hold check failed at ff_hot with a 2/0.25 um replica input.** The held operating point
+landed with y 76 mV below its az value. A 2.7/0.4 um replica device, matched to the input devices'
+length, holds within 0.3 mV.
+
+**Mean offset of -1.0 mV.** The first faster comparator read -2.58 to 0.50 mV over 30 seeds at tt,
+with a 3-sigma bound of -3.33 mV. The net charge that the inner switch, its tie and its dummies leave
+on x when az opens was positive. The pmos dummy at x is now 0.67 um instead of half the switch
+(3.1 mV/um at tt), which centres the offset with the hysteresis included.
+
+**Delay at 8x over the corners.** The review's target is a change of at most 5 ns across tt, ss_cold
+and ff_hot (`cmp_delay`, mean of five levels at 8x, schematic). Recorded attempts: 2:1 mirrors with
+12/0.5 um input devices and a 12 uA tail, 112.0 ns at ss_cold and 95.4 ns at ff_hot (tt failed its
+operating point); 6/0.25 um input devices, 95.7, 114.3 and 92.2 ns (22 ns); replica-biased bleeders
+with 8/0.4 um input devices, 96.0, 101.3 and 95.0 ns (6.3 ns); the same with the 6 % latch excess,
+98.4, 103.3 and 97.8 ns (5.4 ns). The rest is the ramp's lower slope at ss_cold and the
+preamplifier's lower diode current there.
