@@ -14,7 +14,13 @@ else
 $(error SLOPE must be 1x or 8x)
 endif
 
-.PHONY: all rtl synth logic typ corners steps mc layout model test signoff clean
+JOBS ?= 2
+MC_SAMPLES ?= 200
+CROSSINGS := benches/crossings.toml
+CROSSING_CORNERS ?= slow_cold,slow_hot,fast_hot_low,slow_cold_bcs,fast_hot_wcs
+CROSSING_BENCHES ?= ramp cmp_delay az_loop pd column
+
+.PHONY: all rtl synth logic typ corners steps mc crossings layout model test signoff clean
 
 all: rtl synth
 
@@ -57,8 +63,19 @@ STEPS := 3.5000e-09,3.5055e-09,3.5110e-09,3.5165e-09,3.5220e-09,3.5275e-09,3.533
 steps: rtl
 	signoff sim $(CONFIG) column --corner tt --at iph2=$(STEPS) -j 3 --out build/steps
 
+# a missed row still gets its summary, and the target fails after it
 mc:
-	signoff sim $(CONFIG) cmp_offset --corner tt --samples 30
+	@status=0; \
+	signoff sim $(CONFIG) cmp_offset --corner tt --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc || status=1; \
+	python3 doc/mc_summary.py build/mc --samples $(MC_SAMPLES) || status=1; \
+	exit $$status
+
+# each block's shortest bench at the crossings of the corners
+crossings: rtl
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	  echo "== $$bench at $(CROSSING_CORNERS)"; \
+	  signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings/$$bench || status=1; \
+	done; exit $$status
 
 layout:
 	@echo "make layout: the drawn comparator core is not built yet (see signoff/pending)"; exit 1

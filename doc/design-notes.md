@@ -171,3 +171,30 @@ operating point); 6/0.25 um input devices, 95.7, 114.3 and 92.2 ns (22 ns); repl
 with 8/0.4 um input devices, 96.0, 101.3 and 95.0 ns (6.3 ns); the same with the 6 % latch excess,
 98.4, 103.3 and 97.8 ns (5.4 ns). The rest is the ramp's lower slope at ss_cold and the
 preamplifier's lower diode current there.
+
+## Ramp
+
+**Ramp short of the swing at ss_cold.** The ramp took 11.36 us per 0.5 V at ss_cold, because
+cap_cmim is 10 % above typical there and the slope tracks the caps. At the end of a 1x convert it had
+reached 0.468 V, and one of the ramp bench's 16 comparators never decided. A 6-unit 1x leg, a 42-unit
+8x leg and 59.5 um caps give 9.14 us per 0.5 V at ss_cold and 0.560 V at code 1023 (`ramp` bench,
+schematic). The price is a faster ramp at tt, where 0.5 V spans 826 codes (0.605 mV a code at 1x).
+The plan's figure of about 10 % faster at tt cannot hold with the caps' spread.
+
+**Operating point fell back at ss_cold.** The source nodes s1, sd, sb and s8 sat between a cut source
+switch and a mirror whose gate was parked at vdda, so two cut devices in series left each node
+defined only by a few fA of leakage at -20 C. Only the 8x switch cuts now, and only in 1x mode while en
+is high. In power-down the parked mirror gates cut every leg. The operating point converges at every
+corner that was run.
+
+**The 1.6 V stop was soft.** The nmos follower clamp only slowed the ramp. A DC operating point with
+ramp_run held high put the ramp at 2.15 V at tt and 1.86 V at ff_hot, because the follower kept passing
+subthreshold current. A pmos from the ramp to vss, with its gate on its own diode bias and its well on
+the ramp, now takes the whole leg current, a hard stop at 0.97 to 1.41 V over the corners (a scratch
+DC deck of ramp and colbias, not committed). With its well at vdda the stop sat about 0.6 V higher.
+
+**Slope ratio of 0.988 in the ramp bench.** The bench stepped its columns 0.3 us before the 8x run,
+which disturbed vbn through the sinks' gate-drain capacitance, and colbias's ramp mirror carried the
+disturbance into iramp (a 1.8 % dip that recovered over about 2 us). slope8x also switched only 1.9 us
+before the run. The bench now steps the columns 2 us before each run, as the integrate phase does,
+and switches slope8x 4 us before. The ratio is 0.999.
