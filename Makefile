@@ -77,8 +77,16 @@ crossings: rtl
 	  signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings/$$bench || status=1; \
 	done; exit $$status
 
+# drawn comparator core, its own rule check, DRC, LVS and extraction
 layout:
-	@echo "make layout: the drawn comparator core is not built yet (see signoff/pending)"; exit 1
+	mkdir -p build/layout
+	PYTHONPYCACHEPREFIX=/tmp python3 layout/comparator.py
+	python3 layout/rules.py build/layout/comparator.gds
+	signoff run signoff/comparator.toml --only drc,lvs,pex
+	signoff extract signoff/comparator.toml comparator
+
+doc/comparator_layout.png: build/layout/comparator.gds layout/snapshot.py
+	klayout -zz -r layout/snapshot.py
 
 model:
 	@echo "make model: the real-number model is not built yet (see signoff/pending)"; exit 1
