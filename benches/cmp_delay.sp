@@ -13,11 +13,12 @@ cref iref 0 0.2p
 
 * controls through the kit's buffers, and the ramp's through level shifters
 * The 1x conversion: en rises at 0.2 us, az opens at 5.2 us, ramp released at 6.2 us.
-* The 8x conversion: ramp reset at 18.5 us, az closed from 18.6 to 19.6 us, ramp released at 20.4 us.
+* The 8x conversion: slope8x set at 16.4 us, after the last 1x decision, so its legs settle for 4 us.
+* Then the ramp is reset at 18.5 us, az closed from 18.6 to 19.6 us and the ramp released at 20.4 us.
 venin enin 0 pulse(0 {vdd} 0.2u 500p 500p 1 2)
 vazin azin 0 pwl(0 0 0.25u 0 0.2505u {vdd} 5.2u {vdd} 5.2005u 0 18.6u 0 18.6005u {vdd} 19.6u {vdd} 19.6005u 0)
 vrunin runin 0 pwl(0 0 6.2u 0 6.2005u {vdd} 18.5u {vdd} 18.5005u 0 20.4u 0 20.4005u {vdd})
-vfastin fastin 0 pwl(0 0 18.5u 0 18.5005u {vdd})
+vfastin fastin 0 pwl(0 0 16.4u 0 16.4005u {vdd})
 xben en enin vdd 0 sg13g2_buf_2
 xbaz az azin vdd 0 sg13g2_buf_2
 xbrun run_lv runin vdd 0 sg13g2_buf_2
