@@ -2,14 +2,14 @@
 
 CONFIG := signoff/dipslope.toml
 SLOPE ?= 1x
-BENCHES := column ramp cmp_delay cmp_noise cmp_offset az_loop pd power
+BENCHES := column ramp cmp_delay cmp_noise cmp_offset az_loop pd power az_settling runaway_clock runaway_vdd
 CORNERS := ss_cold ff_hot
 RTL := rtl/bank.sv rtl/column.sv rtl/cosim.sv
 
 ifeq ($(SLOPE),8x)
-SLOPE8X := 1
+TYP_BENCH := column
 else ifeq ($(SLOPE),1x)
-SLOPE8X := 0
+TYP_BENCH := column_1x
 else
 $(error SLOPE must be 1x or 8x)
 endif
@@ -20,7 +20,7 @@ CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS ?= slow_cold,slow_hot,fast_hot_low,slow_cold_bcs,fast_hot_wcs
 CROSSING_BENCHES ?= ramp cmp_delay az_loop pd column
 
-.PHONY: all rtl synth logic typ corners steps mc crossings layout model test signoff clean
+.PHONY: all rtl synth logic typ corners steps levels mc crossings layout model test signoff clean
 
 all: rtl synth
 
@@ -47,7 +47,7 @@ build/rtl/tb_logic.vvp: $(RTL) tb/tb_logic.sv
 
 # user jobs
 typ: rtl
-	signoff sim $(CONFIG) column --corner tt --at slope8x=$(SLOPE8X)
+	signoff sim $(CONFIG) $(TYP_BENCH) --corner tt
 
 corners: rtl synth
 	@for corner in $(CORNERS); do \
@@ -62,6 +62,14 @@ STEPS := 3.5000e-09,3.5055e-09,3.5110e-09,3.5165e-09,3.5220e-09,3.5275e-09,3.533
 
 steps: rtl
 	signoff sim $(CONFIG) column --corner tt --at iph2=$(STEPS) -j 3 --out build/steps
+
+# eight levels across the range at 8x, each corner
+LEVEL_CORNERS := tt ss_cold ff_hot
+levels: rtl
+	@status=0; for corner in $(LEVEL_CORNERS); do \
+	  echo "== levels at $$corner"; \
+	  signoff sim $(CONFIG) levels --corner $$corner --out build/levels/$$corner || status=1; \
+	done; exit $$status
 
 # a missed row still gets its summary, and the target fails after it
 mc:

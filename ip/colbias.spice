@@ -6,16 +6,33 @@ XMI1 enb en vdda vdda sg13_hv_pmos w=0.5u l=0.5u     $ full vdda on the gates, m
 XMI2 enb en vss vss sg13_hv_nmos w=0.3u l=0.6u
 
 * reference diode
-XMS1 iref en vbn vss sg13_hv_nmos w=2u l=0.6u        $ cut of the reference branch
-XMR vbn vbn vss vss sg13_hv_nmos w=4u l=4u           $ the unit that every sink copies
+XMS1 iref en r vss sg13_hv_nmos w=2u l=0.6u          $ cut of the reference branch
+XMR r r vss vss sg13_hv_nmos w=4u l=4u               $ the unit that every sink copies
+XMPR r enb vss vss sg13_hv_nmos w=0.5u l=0.6u        $ parks r at vss in power-down
+
+* Copy the reference twice into vbn through a pmos mirror. The bank's sink
+* gates hang on vbn, some 80 units, and a lone 1 uA diode took about 2.7 us
+* after iref arrived to settle them within 1 %. With twice the current and
+* two diodes in parallel vbn settles within 1 % in 1.7 us. Four times
+* settled in 1.2 us but cost 26 uW, all of it in the column's power row.
+XMN1 p r vss vss sg13_hv_nmos w=4u l=4u
+XMN2 p r vss vss sg13_hv_nmos w=4u l=4u
+XMPD p p vdda vdda sg13_hv_pmos w=4u l=2u            $ 2 uA diode
+XMPU p en vdda vdda sg13_hv_pmos w=0.5u l=0.5u       $ parks the mirror gates at vdda in power-down
+XMPM vbn p vdda vdda sg13_hv_pmos w=4u l=2u          $ 2 uA into vbn
+
+* vbn diode, two units
+XMV1 vbn vbn vss vss sg13_hv_nmos w=4u l=4u
+XMV2 vbn vbn vss vss sg13_hv_nmos w=4u l=4u
 XMP vbn enb vss vss sg13_hv_nmos w=0.5u l=0.6u       $ parks vbn at vss in power-down
 
 * ramp current, one unit
 XMS2 iramp en ira vss sg13_hv_nmos w=2u l=0.6u       $ cut of the ramp branch
 XMM ira vbn vss vss sg13_hv_nmos w=4u l=4u           $ the same unit, 1 uA
 
-* Kick vbn towards its level when en rises. The 1 uA reference alone needs
-* over 2 us to charge the gates of the bank's 80 sink units.
+* Kick vbn towards its level when en rises, for a reference that arrives
+* early. One that arrives late finds vbn drained again, and the mirror
+* then does the work.
 XMK1 kick enb vdda vdda sg13_hv_pmos w=1u l=0.5u     $ fast rise gives the kick
 XMK2 kick enb vss vss sg13_hv_nmos w=0.3u l=20u       $ slow fall keeps vbn from being kicked below vss
 XCK kick vbn cap_cmim w=21u l=21u                     $ about 0.65 pF against some 3 pF of sink gates

@@ -1,5 +1,5 @@
 * One column with its bank
-.subckt column vdda vdda_ramp vddc vdd vss iref pd rst_in sel_in az_in run_in en_in slope8x_in decision_n col ramp
+.subckt column vdda vdda_ramp vddc vdd vss iref pd rst_in sel_in az_in run_in en_in slope8x_in decision_n col ramp vbn
 
 * boundary buffers
 XBR rst_lv rst_in vdd vss sg13g2_buf_2

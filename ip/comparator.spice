@@ -9,7 +9,7 @@ XMI4 azb enb azn1 vdd sg13_lv_pmos w=1u l=0.13u
 XMI5 azb az vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMI6 azb enb vss vss sg13_lv_nmos w=0.3u l=0.13u
 XMI7 azp azb vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMI8 azp azb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMI8 azp azb vss vss sg13_lv_nmos w=0.6u l=0.13u
 
 * summing node and hold cap
 XC1 x col cap_cmim w=16.3u l=16.3u                     $ 400 fF column branch

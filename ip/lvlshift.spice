@@ -19,6 +19,14 @@ XMN3 b a vss vss sg13_hv_nmos w=0.3u l=4u         $ long, so the write of b high
 XCA a vdda cap_cmim w=3u l=3u                     $ 13 fF, lifts a with vdda at power-up
 XCB b vss cap_cmim w=3u l=3u                      $ 13 fF, holds b down at power-up
 
+* Release the latch when vdd is lost. g keeps the input's high level through
+* a diode after vdd has gone, so the release device, whose source is vdd, then
+* turns on and pulls b down. While vdd is up its gate sits below its source.
+XMG1 g g in g sg13_lv_pmos w=2u l=0.3u             $ diode, own well so g cannot leak into vdd
+XMG2 g inb vss vss sg13_hv_nmos w=0.3u l=0.6u       $ empties g while the input is low, hv for low leakage
+XCG g vss cap_cmim w=8u l=8u                      $ 96 fF, so neither b nor the falling vdd drags g
+XMN4 b g vdd vss sg13_hv_nmos w=10u l=0.6u        $ release device, wide for the slow corner
+
 * output buffer from b
 XMO1 c b vdda vdda sg13_hv_pmos w=0.5u l=0.5u     $ full vdda on every gate here, minimum safe lengths
 XMO2 c b vss vss sg13_hv_nmos w=0.3u l=0.6u

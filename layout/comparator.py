@@ -21,7 +21,7 @@ DEVICES = [
     ("XMI5", "nmos", 0.3, 0.13, 1, "azb az vss"),
     ("XMI6", "nmos", 0.3, 0.13, 1, "azb enb vss"),
     ("XMI7", "pmos", 1.0, 0.13, 1, "azp azb vdd"),
-    ("XMI8", "nmos", 0.5, 0.13, 1, "azp azb vss"),
+    ("XMI8", "nmos", 0.6, 0.13, 1, "azp azb vss"),
     ("XMB0", "pmos", 5.0, 2.0, 5, "pr pr vdd"),
     ("XMB1", "nmos", 2.0, 0.5, 1, "pr en ibp"),
     ("XMB2", "pmos", 0.5, 0.5, 1, "pr en vdd"),
@@ -104,26 +104,34 @@ ROWS = [
     ("nmos", ["dummy", "XMO1", "XMH2", "XMH1", "XMO2", "XMO2", "XMH1", "XMH2", "XMO1", "dummy"]),
     ("nmos", ["dummy", "XMN1", "XMN2", "XMN2", "XMN1", "dummy"]),
     ("nmos", ["XMU1", "XMI2", "XMI5", "XMI6", "XMA1", "XMA2", "XMX2", "XMP1", "XMP2", "XMT3",
-              "XSN1", "XSN3", "XDN1", "XST1", "XMI8", "XST2", "XDN3", "XSN4", "XSN2",
+              "XST1", "XSN1", "XDN1", "XSN3", "XMI8", "XMI8", "XSN4", "XDN3", "XSN2", "XST2",
               "XMB1", "XMB4", "XMB6", "XMB7", "XMD1", "XMA5", "XMA8", "XMR2", "XMR5", "XMV", "XMU2"]),
     ("res", ["XRZ1", "XRZ2"]),
     ("pmos", ["XMI1", "XMI3", "XMI4", "XMA3", "XMA4", "XMA7",
-              "XSP1", "XSP3", "XDP1", "XMI7", "XDP3", "XSP4", "XSP2",
+              "XSP1", "XSP3", "XDP1", "XMI7", "XMI7", "XDP3", "XSP4", "XSP2",
               "XMX1", "XMB2", "XMR4", "XMK"]),
     ("pmos", ["dummy", "XMM1", "XMM2", "XMM2", "XMM1", "dummy", "XMB0", "XMB3", "XMR3"]),
     ("pmos", ["dummy", "XMS1", "XMS2", "XMS1", "XMS2", "XML1", "XML2", "XML2", "XML1",
               "XMS2", "XMS1", "XMS2", "XMS1", "dummy"]),
 ]
 
+# Devices whose units straddle the axis of the two switch rows, so that the switches
+# of x and y are placed and drawn as mirror images
+CENTRE = ["XMI7", "XMI8"]
+
 # Nets drawn as mirror images about the core's axis, left member first
 MIRRORED = [("x", "y"), ("d1", "d2"), ("z1", "z2"), ("m1", "m2"), ("v1", "v2"), ("o1", "o2")]
 
-# Switch nets joined by a short spine near the axis in place of one at the side,
-# so that the slow az edges are not loaded by long wires (offset from the axis in um)
-LOCAL = {"azp": -0.45, "azb": 0.45, "m1": -1.35, "m2": 1.35, "z1": -2.25, "z2": 2.25}
+# Switch, summing and hold nets joined by a short spine near the axis in place of one
+# at the side, so that the az edges see short wires and x and y run beside no long
+# track of another net (offset from the axis in um)
+LOCAL = {"azp": -0.45, "azb": 0.45, "m1": -1.35, "m2": 1.35, "z1": -2.25, "z2": 2.25,
+         "x": -4.95, "y": 4.95}
 
-# Summing and hold nodes get an empty track and spine slot on each side
+# Summing and hold nodes keep two empty tracks on each side, so that the next
+# track lies beyond the extraction's coupling reach
 QUIET = ["x", "y"]
+QUIET_TRACKS = 2
 
 PORTS = ["vdd", "col", "ramp", "az", "en", "ibp", "out", "vss"]
 
@@ -227,12 +235,13 @@ def unit_sizes(rows):
     return units
 
 
-def draw_mos(core, kind, w, l, ng, nets, x, y, band_down, band_up):
+def draw_mos(core, kind, w, l, ng, nets, x, y, band_down, band_up, flip=False):
+    """Draw one device; a flipped one has its source and gate contact on the right."""
     drain, gate, source = nets
     params = {"w": f"{w:.4g}u", "l": f"{l:.4g}u", "ng": str(ng)}
     cell, transform = core.pcell(kind, params, x, y)
     strips = [b for b in core.shapes_of(cell, transform, "Metal1")]
-    strips = sorted({round(b.left, 3): b for b in strips}.values(), key=lambda b: b.left)
+    strips = sorted({round(b.left, 3): b for b in strips}.values(), key=lambda b: b.left, reverse=flip)
     poly = core.shapes_of(cell, transform, "GatPoly")
     height = max(b.top for b in strips) - y
     left = min(b.left for b in strips) - 0.07
@@ -256,8 +265,13 @@ def draw_mos(core, kind, w, l, ng, nets, x, y, band_down, band_up):
         core.rect("GatPoly", middle - 0.15, top + 0.18, middle + 0.15, top + 0.48)
         core.rect("Cont", middle - 0.08, top + 0.25, middle + 0.08, top + 0.41)
         bar_right = max(self_right, middle + 0.13)
-    core.rect("Metal1", left - GATE_REACH - PAD / 2, top + 0.20, bar_right, top + 0.49)
-    gate_x = left - GATE_REACH
+    if flip:
+        bar_left = min(self_left, middle - 0.13) if contact == self_left + 0.07 else self_left
+        core.rect("Metal1", bar_left, top + 0.20, right + GATE_REACH + PAD / 2, top + 0.49)
+        gate_x = right + GATE_REACH
+    else:
+        core.rect("Metal1", left - GATE_REACH - PAD / 2, top + 0.20, bar_right, top + 0.49)
+        gate_x = left - GATE_REACH
     core.via(gate_x, top + 0.345, "Via1", "Metal1", "Metal2")
     core.pin(gate, band_up, gate_x, top + 0.345, "Metal2")
 
@@ -265,8 +279,8 @@ def draw_mos(core, kind, w, l, ng, nets, x, y, band_down, band_up):
     for strip in sources:
         core.rect("Metal1", strip.left, y - 0.2, strip.right, y + 0.01)
     source_x = sources[0].center().x
-    core.rect("Metal1", min(source_x - PAD / 2, sources[0].left), y - 0.49,
-              max(sources[-1].right, source_x + PAD / 2), y - 0.2)
+    core.rect("Metal1", min([source_x - PAD / 2] + [b.left for b in sources]), y - 0.49,
+              max([source_x + PAD / 2] + [b.right for b in sources]), y - 0.2)
     core.via(source_x, y - 0.345, "Via1", "Metal1", "Metal2")
     core.pin(source, band_down, source_x, y - 0.345, "Metal2")
 
@@ -276,7 +290,8 @@ def draw_mos(core, kind, w, l, ng, nets, x, y, band_down, band_up):
         core.via(strip.center().x, middle, "Via1", "Metal1", "Metal2")
         core.rect("Metal1", strip.center().x - 0.16, middle - PAD / 2, strip.center().x + 0.16, middle + PAD / 2)
     if len(drains) > 1:
-        core.rect("Metal2", drains[0].center().x, middle - PAD / 2, drains[-1].center().x, middle + PAD / 2)
+        core.rect("Metal2", min(b.center().x for b in drains), middle - PAD / 2,
+                  max(b.center().x for b in drains), middle + PAD / 2)
     core.pin(drain, band_up, drains[0].center().x, middle, "Metal2")
     return right, top + 0.49
 
@@ -309,6 +324,16 @@ def row_widths(units, resistors, tokens, kind):
             _, w, l, ng, _ = units[token]
         widths.append(ng * (l + 0.38) + 0.3 + DEVICE_GAP + GATE_REACH)
     return widths
+
+
+def row_halves(units, resistors, tokens, kind):
+    """Widths left and right of the axis, which lies at the middle of the row's centre devices."""
+    widths = row_widths(units, resistors, tokens, kind)
+    marked = [position for position, token in enumerate(tokens) if token in CENTRE]
+    if not marked:
+        return sum(widths) / 2, sum(widths) / 2
+    middle = (sum(widths[:marked[0]]) + sum(widths[:marked[-1] + 1])) / 2
+    return middle, sum(widths) - middle
 
 
 def dummy_of(units, tokens, position):
@@ -348,20 +373,19 @@ def route_band(pins_by_net, spine_x, pitch):
         group = [net]
         if mate in spans and mate not in placed and free([spans[net]], *spans[mate]):
             group.append(mate)
-        quiet = net in QUIET
-        index = 1 if quiet else 0
-        while len(tracks) <= index + 1:
+        clearance = QUIET_TRACKS if net in QUIET else 0
+        index = clearance
+        while len(tracks) <= index + clearance:
             tracks.append([])
-        while not all(free(tracks[index], *spans[member]) for member in group):
+        while not all(free(tracks[index + step], *spans[member])
+                      for member in group for step in range(-clearance, clearance + 1)):
             index += 1
-            while len(tracks) <= index + 1:
+            while len(tracks) <= index + clearance:
                 tracks.append([])
         for member in group:
-            tracks[index].append(spans[member])
+            for step in range(-clearance, clearance + 1):
+                tracks[index + step].append(spans[member])
             placed[member] = index
-            if quiet:
-                tracks[index - 1].append(spans[member])
-                tracks[index + 1].append(spans[member])
     while tracks and not tracks[-1]:
         tracks.pop()
     return placed, len(tracks)
@@ -374,7 +398,7 @@ def main():
     resistors = {name: (w, l, nets.split()) for name, w, l, nets in RESISTORS}
 
     # Measure the rows
-    widths = [sum(row_widths(units, resistors, tokens, kind)) for kind, tokens in ROWS]
+    widths = [2 * max(row_halves(units, resistors, tokens, kind)) for kind, tokens in ROWS]
     cap_width = sum(side + 1.2 for _, side, _, _ in CAPACITORS) + CAP_GAP * (len(CAPACITORS) - 1)
     inner = max(widths + [cap_width])
 
@@ -429,8 +453,13 @@ def main():
     place_capacitors(trial, origin + (inner - cap_width) / 2, 0.0, 2 * len(ROWS))
     multi = spine_nets(trial.pins)
     for net in LOCAL:
-        if any(point[0] == 2 * len(ROWS) for point in trial.pins.get(net, [])):
-            raise SystemExit(f"{net} reaches the caps, so its spine cannot stay near the axis")
+        if not any(point[0] == 2 * len(ROWS) for point in trial.pins.get(net, [])):
+            continue
+        for other, points in trial.pins.items():
+            for band, x, _, layer in points:
+                if other != net and layer == "Metal4" and abs(x - spine_x[net]) < SPINE_PITCH:
+                    raise SystemExit(f"the pin of {other} at a cap lies on the spine of {net} "
+                                     f"({x:.2f} against {spine_x[net]:.2f})")
     down_count, up_count = [], []
     for number in range(len(ROWS)):
         for band, counts in ((2 * number, down_count), (2 * number + 1, up_count)):
@@ -484,7 +513,10 @@ def main():
                 low, high = min(low, spine_x[net]), max(high, spine_x[net])
                 spine_span.setdefault(net, []).append(track_y)
                 core.via(spine_x[net], track_y, "Via3", "Metal3", "Metal4")
-            core.rect("Metal3", low - PAD / 2, track_y - TRACK / 2, high + PAD / 2, track_y + TRACK / 2)
+            # Stretch a track that would fall below the least Metal3 area (M3.d)
+            stretch = max(0.0, (0.5 - (high - low + PAD)) / 2)
+            core.rect("Metal3", low - PAD / 2 - stretch, track_y - TRACK / 2, high + PAD / 2 + stretch,
+                      track_y + TRACK / 2)
             for px, py, layer in points:
                 if layer == "Metal2":
                     core.rect("Metal2", px - STUB / 2, min(py, track_y), px + STUB / 2, max(py, track_y))
@@ -559,7 +591,7 @@ def place_devices(core, units, resistors, inner, origin, baselines):
     rows = []
     for number, (kind, tokens) in enumerate(ROWS):
         widths = row_widths(units, resistors, tokens, kind)
-        x = origin + (inner - sum(widths)) / 2
+        x = origin + inner / 2 - row_halves(units, resistors, tokens, kind)[0]
         height = 0.0
         for position, token in enumerate(tokens):
             down, up = 2 * number, 2 * number + 1
@@ -574,8 +606,10 @@ def place_devices(core, units, resistors, inner, origin, baselines):
                     mos_kind, w, l, ng, nets = dummy_of(units, tokens, position)
                 else:
                     mos_kind, w, l, ng, nets = units[token]
-                _, top = draw_mos(core, mos_kind, w, l, ng, nets, x + DEVICE_GAP / 2 + GATE_REACH,
-                                  baselines[number], down, up)
+                # Mirror every device that starts at or right of the axis, so that the halves are images
+                flip = x > origin + inner / 2 - 1e-6
+                start = x + DEVICE_GAP / 2 + (0 if flip else GATE_REACH)
+                _, top = draw_mos(core, mos_kind, w, l, ng, nets, start, baselines[number], down, up, flip)
                 height = max(height, top - baselines[number])
             x += widths[position]
         rows.append({"height": height})

@@ -127,36 +127,81 @@ def stress(table, devices):
     return peaks
 
 
-# pixel and comparator input devices: gate, drain, source, bulk
+def slope_is_fast(data):
+    """True where the bench's static slope pin is high, judged against the az swing."""
+    return float(np.median(data["slope"])) > 0.5 * float(np.max(data["az"]))
+
+
+# pixel devices: gate, drain, source, bulk
 DEVICES = {
     "pixel_reset": ("rst", "vdda", "pd", "vss"),
     "pixel_follower": ("pd", "vdda", "follow", "vss"),
     "pixel_select": ("sel", "follow", "col_pixel", "vss"),
 }
 
+# comparator input pair, and every auto-zero switch and dummy on x and y
+COMPARATOR_INPUTS = {
+    "input_x": ("x", "d1", "tail", "vss"),
+    "input_y": ("y", "d2", "tail", "vss"),
+}
+COMPARATOR_SWITCHES = {
+    "inner_n_x": ("azp", "m1", "x", "vss"),
+    "inner_p_x": ("azb", "m1", "x", "vddc"),
+    "inner_n_y": ("azp", "m2", "y", "vss"),
+    "inner_p_y": ("azb", "m2", "y", "vddc"),
+    "outer_n_x": ("azp", "z1", "m1", "vss"),
+    "outer_p_x": ("azb", "z1", "m1", "vddc"),
+    "outer_n_y": ("azp", "z2", "m2", "vss"),
+    "outer_p_y": ("azb", "z2", "m2", "vddc"),
+    "tie_x": ("azb", "m1", "tail", "vss"),
+    "tie_y": ("azb", "m2", "tail", "vss"),
+    "dummy_n_x": ("azb", "x", "x", "vss"),
+    "dummy_p_x": ("azp", "x", "x", "vddc"),
+    "dummy_n_y": ("azb", "y", "y", "vss"),
+    "dummy_p_y": ("azp", "y", "y", "vddc"),
+}
+COMPARATOR_NODES = ["vddc", "x", "y", "d1", "d2", "tail", "m1", "m2", "z1", "z2", "azp", "azb"]
+
+
+def worst_gate(table, devices):
+    """Largest gate stress over a group of devices."""
+    return max(gate for gate, _ in stress(table, devices).values())
+
 
 def measure():
     folder = wave.run_dir()
-    data = wave.load(os.path.join(folder, "column.txt"), ["ramp", "column", "az", "run", "decision"])
+    data = wave.load(os.path.join(folder, "column.txt"), ["ramp", "column", "az", "run", "decision", "slope"])
     code_names = [f"code{index}" for index in range(CODE_BITS)] + ["overflow", "underflow", "valid"]
     codes = wave.load(os.path.join(folder, "code.txt"), code_names)
     codes["high"] = max(float(np.max(codes["valid"])), 1e-3)
     nodes = wave.load(os.path.join(folder, "stress.txt"), ["vdda", "rst", "sel", "pd", "follow", "col_pixel"])
     nodes["vss"] = np.zeros_like(nodes["time"])
+    comparator = wave.load(os.path.join(folder, "comparator.txt"), COMPARATOR_NODES)
+    comparator["vss"] = np.zeros_like(comparator["time"])
+    if not np.array_equal(comparator["time"], data["time"]):
+        raise wave.MeasureError("comparator and column tables have different time steps")
+    fast = slope_is_fast(data)
 
     results = [convert_figures(data, codes, window) for window in conversions(data)]
     for number, result in enumerate(results, 1):
         print(f"conversion {number}: code {result['code']} expected {result['expected']:.2f} "
               f"lsb {result['lsb_mv']:.3f} mV")
+        wave.emit("code", result["code"])
         wave.emit("code_error_counts", result["error"])
         wave.emit("decisions", result["decisions"])
-        wave.emit("drift_counts", result["drift"])
+        # The drift row is set for the 8x slope, so the 1x run prints it under its own name.
+        wave.emit("drift_counts" if fast else "drift_1x_counts", result["drift"])
 
     lowest = min(result["column_min"] for result in results)
     wave.emit("sink_headroom_v", lowest - SINK_SATURATION)
     for name, (gate_peak, drain_peak) in stress(nodes, DEVICES).items():
         wave.emit(f"stress_gate_{name}_v", gate_peak)
         wave.emit(f"stress_drain_{name}_v", drain_peak)
+
+    wave.emit("peak_x_v", float(np.max(comparator["x"])))
+    wave.emit("peak_y_v", float(np.max(comparator["y"])))
+    wave.emit("stress_gate_cmp_input_v", worst_gate(comparator, COMPARATOR_INPUTS))
+    wave.emit("stress_gate_cmp_switch_v", worst_gate(comparator, COMPARATOR_SWITCHES))
 
 
 if __name__ == "__main__":

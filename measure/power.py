@@ -19,12 +19,13 @@ DECK = """dipslope column power, one 1x conversion
 .include {root}/ip/column.spice
 .param slope8x=0
 .param tpd=0.3u
+.param clock_pulses=0
 {harness}
 Vrst rst_n 0 PWL(0 0 0.1u 0 {{0.1u+1n}} {{vdd}})
 Vpd pd_logic 0 PWL(0 {{vdd}} {{tpd}} {{vdd}} {{tpd+1n}} 0)
 Vstart start 0 PWL(0 0 0.4u 0 {{0.4u+1n}} {{vdd}} 0.45u {{vdd}} {{0.45u+1n}} 0)
 Iph pd 0 PWL(0 0 5.7u 0 5.72u 3.5n 7.5u 3.5n 7.52u 0)
-.tran 1n 19u
+.tran 1n 19u uic
 .control
 save az_in valid @Vdda[i] @Vddc[i] @Vdd[i]
 run
@@ -35,8 +36,10 @@ wrdata power.txt az_in valid @Vdda[i] @Vddc[i] @Vdd[i]
 
 
 def deck_text(header, netlist):
-    with open(os.path.join(ROOT, "benches", "harness.spice")) as handle:
-        harness = handle.read().replace("$ROOT", ROOT)
+    harness = ""
+    for name in ("harness.spice", "logic.spice"):
+        with open(os.path.join(ROOT, "benches", name)) as handle:
+            harness += handle.read().replace("$ROOT", ROOT)
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise wave.MeasureError("PDK_ROOT is not set")

@@ -79,3 +79,85 @@ def test_missing_tables_fail(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(wave.MeasureError):
         column.measure()
+
+
+
+def write_table(path, time, columns):
+    rows = []
+    for index, moment in enumerate(time):
+        row = []
+        for values in columns:
+            row += [moment, values[index]]
+        rows.append(" ".join(f"{value:.9e}" for value in row))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def comparator_table(time, x=0.7, y=0.7):
+    nodes = {name: np.full_like(time, 0.3) for name in column.COMPARATOR_NODES}
+    nodes["vddc"] = np.full_like(time, 1.2)
+    nodes["x"] = np.full_like(time, x) if np.isscalar(x) else x
+    nodes["y"] = np.full_like(time, y) if np.isscalar(y) else y
+    nodes["azp"] = np.zeros_like(time)
+    nodes["azb"] = np.full_like(time, 1.2)
+    return nodes
+
+
+def two_conversions():
+    """The synthetic conversion twice, the second 3 us after the first."""
+    data, codes = synthetic()
+    step = data["time"][1] - data["time"][0]
+    time = np.concatenate([data["time"], data["time"][-1] + step + data["time"]])
+    data = {name: (time if name == "time" else np.concatenate([values, values])) for name, values in data.items()}
+    codes = {name: (values if name == "high" else time if name == "time" else np.concatenate([values, values]))
+             for name, values in codes.items()}
+    return data, codes
+
+
+def write_run(folder, slope_pin):
+    data, codes = two_conversions()
+    time = data["time"]
+    write_table(folder / "column.txt", time, [data["ramp"], data["column"], data["az"], data["run"], data["decision"],
+                                              np.full_like(time, slope_pin)])
+    write_table(folder / "code.txt", time, [codes[f"code{index}"] for index in range(column.CODE_BITS)]
+                + [codes["overflow"], codes["underflow"], codes["valid"]])
+    write_table(folder / "stress.txt", time, [np.full_like(time, 3.3)] + [np.zeros_like(time)] * 5)
+    nodes = comparator_table(time, x=np.where(time > 4e-6, 1.3, 0.7))
+    write_table(folder / "comparator.txt", time, [nodes[name] for name in column.COMPARATOR_NODES])
+
+
+def test_slope_pin_against_the_az_swing():
+    data, _ = synthetic()
+    for pin, fast in ((1.2, True), (0.7, True), (0.5, False), (0.0, False)):
+        data["slope"] = np.full_like(data["time"], pin)
+        assert column.slope_is_fast(data) == fast
+
+
+def test_comparator_stress_picks_the_worst_device():
+    print("checking the worst gate stress over the comparator's devices, x high and then y high")
+    time = np.linspace(0, 1e-6, 11)
+    nodes = comparator_table(time, x=1.6)
+    nodes["vss"] = np.zeros_like(time)
+    assert column.worst_gate(nodes, column.COMPARATOR_SWITCHES) == pytest.approx(1.6)
+    assert column.worst_gate(nodes, column.COMPARATOR_INPUTS) == pytest.approx(1.6)
+    nodes = comparator_table(time, x=0.2, y=1.5)
+    nodes["vss"] = np.zeros_like(time)
+    assert column.worst_gate(nodes, column.COMPARATOR_SWITCHES) == pytest.approx(1.5)
+    assert column.worst_gate(nodes, column.COMPARATOR_INPUTS) == pytest.approx(1.5)
+
+
+def test_measure_names_drift_by_slope(tmp_path, monkeypatch, capsys):
+    print("running the whole measurement on synthetic tables at both slopes")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for pin, name, other in ((1.2, "drift_counts =", "drift_1x_counts"), (0.0, "drift_1x_counts =", "drift_counts =")):
+        write_run(tmp_path, pin)
+        column.measure()
+        out = capsys.readouterr().out
+        assert out.count(name) == 2
+        assert other not in out
+        assert "peak_x_v = 1.3\n" in out
+
+
+def test_missing_comparator_table_fails(tmp_path, run_failing):
+    write_run(tmp_path, 1.2)
+    (tmp_path / "comparator.txt").unlink()
+    run_failing("column")
