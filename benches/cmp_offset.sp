@@ -1,7 +1,7 @@
 Comparator offset and hysteresis after auto-zero
 
 .param vcol0 = {ternary_fcn(vdda < 3.2, 1.08, ternary_fcn(vdda > 3.4, 1.97, 1.5))}
-.param span = 4m
+.param span = 6m
 
 * supplies
 vdd vdd 0 {vdd}
@@ -15,7 +15,7 @@ xsink col ibp vbn 0 colsink
 
 * column at reset during az, then swept at 0.25 mV/us up through the trip point and back
 * Sweep slowly because the balanced decision stage integrates the input, so its lag grows with the slope.
-vcol colsrc 0 pwl(0 {vcol0} 5u {vcol0} 5.5u {vcol0 - span} 37.5u {vcol0 + span} 69.5u {vcol0 - span})
+vcol colsrc 0 pwl(0 {vcol0} 5u {vcol0} 5.5u {vcol0 - span} 53.5u {vcol0 + span} 101.5u {vcol0 - span})
 rcol colsrc col 20k
 ccol col 0 1p
 
@@ -36,7 +36,7 @@ xload outb out vdd 0 sg13g2_inv_1
 
 .control
 save col out az
-tran 5n 70u 0 20n
+tran 5n 102u 0 20n
 wrdata offset.txt v(col) v(out) v(az)
 .endc
 .end

@@ -31,7 +31,7 @@ XMB7 nr enb vss vss sg13_lv_nmos w=0.3u l=0.5u          $ holds the cut stack's 
 * of nb moves by 15 %. The replica sees the same drain voltage, and the
 * bleeders, set at 40 % of its current, move with the tail.
 XMR1 rt nb vss vss sg13_lv_nmos w=8u l=4u ng=2          $ one sixth of the tail
-XMR2 pb y rt vss sg13_lv_nmos w=2.7u l=0.4u             $ one third of an input device
+XMR2 pb y rt vss sg13_lv_nmos w=2.7u l=1.2u             $ one third of an input device
 XMR3 pb pb vdd vdd sg13_lv_pmos w=5u l=2u ng=5          $ bleeder reference, five units
 XMR4 pb en vdd vdd sg13_lv_pmos w=0.5u l=0.5u           $ parks the bleeder gates at vdd in power-down
 XMR5 rt enb vss vss sg13_lv_nmos w=0.3u l=0.5u          $ holds the replica's source in power-down
@@ -39,8 +39,8 @@ XMR5 rt enb vss vss sg13_lv_nmos w=0.3u l=0.5u          $ holds the replica's so
 * preamplifier
 XMT2 tail nb vss vss sg13_lv_nmos w=48u l=4u ng=12      $ 12 uA tail, twelve units of the reference
 XMT3 tail enb vss vss sg13_lv_nmos w=0.3u l=0.5u        $ holds the tail in power-down
-XMN1 d1 x tail vss sg13_lv_nmos w=8u l=0.4u ng=4        $ weak inversion, low Vgs at ss, narrow against gate-drain leakage
-XMN2 d2 y tail vss sg13_lv_nmos w=8u l=0.4u ng=4
+XMN1 d1 x tail vss sg13_lv_nmos w=8u l=1.2u ng=4        $ weak inversion, narrow against gate-drain leakage, long for matching
+XMN2 d2 y tail vss sg13_lv_nmos w=8u l=1.2u ng=4
 XMK vl enb vdd vdd sg13_lv_pmos w=4u l=0.3u             $ cut of the loads and mirrors, 5 mV at ss
 XMV vl enb vss vss sg13_lv_nmos w=0.3u l=0.5u           $ holds the cut loads' sources low in power-down
 XML1 d1 d1 vl vdd sg13_lv_pmos w=2u l=4u                $ strong inversion diode, low gm for gain 8
@@ -62,7 +62,7 @@ XSN3 m1 azp x vss sg13_lv_nmos w=1u l=0.13u             $ inner half, sized for 
 XSP3 m1 azb x vdd sg13_lv_pmos w=1u l=0.13u
 XST1 m1 azb tail vss sg13_lv_nmos w=1u l=0.13u          $ midpoint tie
 XDN1 x azb x vss sg13_lv_nmos w=0.5u l=0.13u
-XDP1 x azp x vdd sg13_lv_pmos w=0.67u l=0.13u             $ larger than half, centres the offset with hysteresis at tt
+XDP1 x azp x vdd sg13_lv_pmos w=0.3u l=0.13u             $ set on the extracted core to centre the offset at tt
 XRZ2 d2 z2 vss rhigh w=0.5u l=10u                       $ the hold cap at y needs less
 XSN2 z2 azp m2 vss sg13_lv_nmos w=2u l=0.13u
 XSP2 z2 azb m2 vdd sg13_lv_pmos w=2u l=0.13u
