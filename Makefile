@@ -1,6 +1,7 @@
 # dipslope
 
 CONFIG := signoff/dipslope.toml
+JOBS_CONFIG := benches/jobs.toml
 SLOPE ?= 1x
 BENCHES := column ramp cmp_delay cmp_noise cmp_offset az_loop pd power az_settling runaway_clock runaway_vdd
 CORNERS := ss_cold ff_hot
@@ -47,7 +48,7 @@ build/rtl/tb_logic.vvp: $(RTL) tb/tb_logic.sv
 
 # user jobs
 typ: rtl
-	signoff sim $(CONFIG) $(TYP_BENCH) --corner tt
+	signoff sim $(JOBS_CONFIG) $(TYP_BENCH) --corner tt
 
 corners: rtl synth
 	@for corner in $(CORNERS); do \
@@ -57,18 +58,18 @@ corners: rtl synth
 	  done; \
 	done
 
-# middle level at 11 levels 0.094 count apart at 8x, spanning about one count
-STEPS := 3.5000e-09,3.5055e-09,3.5110e-09,3.5165e-09,3.5220e-09,3.5275e-09,3.5330e-09,3.5385e-09,3.5440e-09,3.5495e-09,3.5550e-09
+# middle level at 12 levels 7 pA apart, about 0.09 count at 8x and tt, spanning one count
+STEPS := 3.5000e-09,3.5070e-09,3.5140e-09,3.5210e-09,3.5280e-09,3.5350e-09,3.5420e-09,3.5490e-09,3.5560e-09,3.5630e-09,3.5700e-09,3.5770e-09
 
 steps: rtl
-	signoff sim $(CONFIG) column --corner tt --at iph2=$(STEPS) -j 3 --out build/steps
+	signoff sim $(CONFIG) column --corner tt --at iph2=$(STEPS) -j $(JOBS) --out build/steps
 
 # eight levels across the range at 8x, each corner
 LEVEL_CORNERS := tt ss_cold ff_hot
 levels: rtl
 	@status=0; for corner in $(LEVEL_CORNERS); do \
 	  echo "== levels at $$corner"; \
-	  signoff sim $(CONFIG) levels --corner $$corner --out build/levels/$$corner || status=1; \
+	  signoff sim $(JOBS_CONFIG) levels --corner $$corner --out build/levels/$$corner || status=1; \
 	done; exit $$status
 
 # a missed row still gets its summary, and the target fails after it

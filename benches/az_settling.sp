@@ -2,9 +2,9 @@ dipslope auto-zero settling from pd release
 
 .param tpd=0.3u
 
-* The logic closes az 105 ns after pd falls and opens it 5 us later. Here az
+* The logic closes az 105 ns after pd falls and opens it 9 us later. Here az
 * stays closed to the end, so y at the end stands for its final value.
-.param tclose={tpd+105n} topen={tpd+5.105u} tstop=20u
+.param tclose={tpd+105n} topen={tpd+9.105u} tstop=24u
 
 .include $ROOT/ip/column.spice
 .include $ROOT/benches/harness.spice
@@ -21,8 +21,9 @@ Rsl sel_src sel_in 1k
 Rrn run_in 0 1k
 Rsp slope8x_in 0 1k
 
-* moment at which the logic would open az
-Vmark mark 0 PWL(0 0 {topen} 0 {topen+1n} 1)
+* Mark the moment at which the logic would open az. A smooth step sets no time
+* breakpoint, and a PWL breakpoint there stalled the tt run with the drawn core.
+Bmark mark 0 V = 0.5 * (1 + tanh((time - topen) / 2n))
 
 .tran 2n {tstop} uic
 

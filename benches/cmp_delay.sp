@@ -2,9 +2,9 @@ Comparator delay on the ramp at 1x and 8x
 
 .param vcol0 = {ternary_fcn(vdda < 3.2, 1.08, ternary_fcn(vdda > 3.4, 1.97, 1.5))}
 
-* supplies
-vdd vdd 0 {vdd}
-vdda vdda 0 {vdda}
+* supplies, ramped up from 0 V so the run starts from a defined state
+vdd vdd 0 pwl(0 0 50n {vdd})
+vdda vdda 0 pwl(0 0 50n {vdda})
 
 * bank reference behind its source impedance, on with en
 iref 0 iref pulse(0 1u 0.2u 10n 10n 1 2)
@@ -69,13 +69,10 @@ xsink5 col5 ibp5 vbn 0 colsink
 xdut5 vdd col5 ramp az en ibp5 out5 0 comparator
 xload5 outb5 out5 vdd 0 sg13g2_inv_1
 
-* Every node gets 100 TOhm to ground, so the operating point converges
-* without the transient fallback. It adds under 0.04 pA a node.
-.option rshunt=1e14
 
 .control
 save ramp az col1 col2 col3 col4 col5 out1 out2 out3 out4 out5
-tran 1n 22.5u 0 2n
+tran 1n 22.5u 0 2n uic
 wrdata delay.txt v(ramp) v(az) v(col1) v(out1) v(col2) v(out2) v(col3) v(out3) v(col4) v(out4) v(col5) v(out5)
 .endc
 .end

@@ -36,11 +36,11 @@ xdut vdd col ramp az en ibp out 0 comparator
 xload outb out vdd 0 sg13g2_inv_1
 
 * hold x and y at their az values once az opens
-* 100 Mohm puts their corner a decade under the band and keeps the switches' leakage drop small.
+* 30 Mohm puts their corner under the band and keeps the drop of the extracted core's leakage at ff_hot near 0.3 mV.
 vholdx holdx 0 {vx}
-rholdx holdx xdut.x 100meg noisy=0
+rholdx holdx xdut.x 30meg noisy=0
 vholdy holdy 0 {vy}
-rholdy holdy xdut.y 100meg noisy=0
+rholdy holdy xdut.y 30meg noisy=0
 itest 0 xdut.x dc 0 ac 0
 itesty 0 xdut.y dc 0 ac 0
 
@@ -76,17 +76,19 @@ setplot previous
 wrdata noise_spectrum.txt inoise_spectrum onoise_spectrum
 
 * capacitance at x and y, and the column's share of x
-ac dec 5 100k 1meg
+* Measure above 400 kHz. Below it the drawn core's coupling from its later stages back to x reads as
+* a negative capacitance of some 10 %, since the held comparator sits at its trip point.
+ac dec 5 400k 2.5meg
 let share = mag(v(xdut.x))
 wrdata share.txt share
 alter vcol acmag = 0
 alter itest acmag = 1
-ac dec 5 100k 1meg
+ac dec 5 400k 2.5meg
 let zx = mag(v(xdut.x))
 wrdata cap_x.txt zx
 alter itest acmag = 0
 alter itesty acmag = 1
-ac dec 5 100k 1meg
+ac dec 5 400k 2.5meg
 let zy = mag(v(xdut.y))
 wrdata cap_y.txt zy
 .endc

@@ -6,12 +6,12 @@
 
 * conversion starts, the first straight after pd falls
 .param tstart1=0.4u
-.param tstart2={tstart1 + 7.5u + tconv}
+.param tstart2={tstart1 + 11.5u + tconv}
 .param tstart3={tstart2 + 3.5u + tconv}
 .param tstop={tstart3 + 3.5u + tconv}
 
 * integrate windows, inside the logic's 2 us phase
-.param tint1={tstart1 + 5.3u}
+.param tint1={tstart1 + 9.3u}
 .param tint2={tstart2 + 1.3u}
 .param tint3={tstart3 + 1.3u}
 .param iph1=0.7n iph2=3.5n iph3=6.2n

@@ -11,7 +11,7 @@ dipslope column at eight pixel levels across the range
 
 * conversion starts, the first straight after pd falls
 .param tstart1=0.4u
-.param tstart2={tstart1 + 7.5u + tconv}
+.param tstart2={tstart1 + 11.5u + tconv}
 .param tstart3={tstart2 + 3.5u + tconv}
 .param tstart4={tstart3 + 3.5u + tconv}
 .param tstart5={tstart4 + 3.5u + tconv}
@@ -21,7 +21,7 @@ dipslope column at eight pixel levels across the range
 .param tstop={tstart8 + 3.5u + tconv}
 
 * integrate windows, inside the logic's 2 us phase
-.param tint1={tstart1 + 5.3u}
+.param tint1={tstart1 + 9.3u}
 .param tint2={tstart2 + 1.3u}
 .param tint3={tstart3 + 1.3u}
 .param tint4={tstart4 + 1.3u}

@@ -5,9 +5,9 @@ dipslope column with the clock stopped during convert
 .param tstart=0.4u
 
 * Stop the clock about 0.5 us into the first convert, which starts near
-* 7.7 us. The logic then holds ramp_run high and the ramp runs to its stop.
-.param clock_pulses=820
-.param tstop=20u
+* 11.7 us. The logic then holds ramp_run high and the ramp runs to its stop.
+.param clock_pulses=1220
+.param tstop=24u
 
 .include $ROOT/ip/column.spice
 .include $ROOT/benches/harness.spice

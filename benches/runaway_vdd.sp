@@ -3,7 +3,7 @@ dipslope column losing vdd during convert
 .include $ROOT/ip/column.spice
 
 * Analog supply first, then the core supply, which is lost 0.7 us into convert
-.param tvdd=3u tpd=4u taz=8u trun=10.3u tloss=11u tfall=1u tstop=25u
+.param tvdd=3u tpd=4u taz=13.1u trun=15.4u tloss=16.1u tfall=1u tstop=30u
 Vdda vdda 0 PWL(0 0 1u {vdda})
 Vramp vdda_ramp 0 PWL(0 0 1u {vdda})
 Vddc vddc 0 PWL(0 0 {tvdd} 0 {tvdd+0.2u} {vdd} {tloss} {vdd} {tloss+tfall} 0)

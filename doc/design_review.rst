@@ -32,8 +32,8 @@ Plan review
        within the reset phase.
      - serious
      - Transmission gates sized at ss, with dummies, and a wake phase after power-down.
-     - ``az_loop`` bench at every corner. The settling transient at ss from power-down comes with the
-       corners.
+     - ``az_loop`` bench at every corner. Own row ``az_settling``: y within 0.1 mV of its final value
+       when az opens after pd, on the bank's harness with iref 2 us after pd, at every corner.
    * - R3
      - A counter, synchroniser and sequencer per column cost more than the column's power limit.
      - serious
@@ -46,9 +46,8 @@ Plan review
      - serious
      - The bench photocurrent is a pulse with real edges inside the integrate phase.
      - ``column`` bench prints ``drift_counts`` for each conversion, judged by the own row
-       ``column_drift`` against the review's 0.1 count. Missed at tt: 0.08 to 0.12 count from a droop of
-       the photodiode during convert whose cause is open (see the design notes). Listed in
-       ``signoff/pending``.
+       ``column_drift`` against the review's 0.1 count at every corner. The earlier droop came from the
+       transient operating point (S3).
    * - R5
      - The column was feared to reset too low at ss for the sink to stay saturated. An operating point
        did not confirm it.
@@ -65,8 +64,11 @@ Plan review
    * - R7
      - A ramp left running charges towards vdda and drives x past the lv gate rating.
      - serious
-     - The ramp's cascode compliance ends near 1.6 V, and every control is safe at 0.
-     - Not built yet. The runaway runs (clock stopped, vdd absent) come with the corners.
+     - A pmos clamp stops the ramp between 0.97 and 1.41 V over the corners, and every control is safe
+       at 0. The level shifters fall low without vdd (S9).
+     - Own rows ``runaway_clock`` (clock stopped 0.5 us into an 8x convert), ``runaway_vdd`` (vdd lost
+       during convert with vdda up), ``runaway_vdd_shifters`` and ``runaway_x`` (the ramp bench's 16
+       comparators with the ramp left running), at every corner.
    * - R8
      - At 3.6 V the level shifters and pixel devices see more than the 3.3 V gate rating.
      - serious
@@ -143,3 +145,78 @@ Later cases
      - pd and rst_n force en, ramp_run, rst, sel and az low after the registers.
      - ``tb/tb_logic.sv`` raises pd with the clock stopped mid-convert. As a sign-off row it comes with
        the logic's bench, and stands in ``signoff/pending``.
+
+Review of the schematic column
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - The comparator's delay, about 190 ns at 8x, changed by about 21 ns over the corners, so the code
+       error at unused levels came near 2 counts and the quantisation target was missed at tt.
+     - serious
+     - Decision stage on a 2:1 copy of the diode current with 2.4/8 um devices and a 6 % latch excess,
+       a 2 uA post-amplifier, a tail of 4/4 um units and bleeders biased from a replica of the tail.
+       L re-centred at 12 cycles (8x) and 23 (1x), both on the rising edge.
+     - ``cmp_delay`` prints ``delay_1x_ns``, ``delay_8x_ns`` and ``spread_ns`` at every corner.
+       ``make levels`` converts eight levels at 8x at each corner and ``make steps`` steps the middle
+       level at tt. The corner change of the 8x delay is recorded in the datasheet, and where it misses
+       5 ns it stands in ``signoff/pending``.
+   * - S2
+     - Noise and delay spread had little margin on the schematic, and the drawn core adds capacitance.
+     - serious
+     - Margins of at least 10 % on the binding rows, schematic and extracted, or the shortfall
+       written down.
+     - The rows themselves, on the extracted comparator in ``signoff/dipslope.toml``. The datasheet
+       gives each margin.
+   * - S3
+     - Benches fell back to a transient operating point, which left a gmin leak on the floating
+       photodiode and caused the column's drift.
+     - serious
+     - Column, power-down and runaway decks power up from 0 V with ``uic``. The ramp cuts only its 8x
+       leg. Floating nodes in the comparator's power-down have pull-downs.
+     - Own row ``column_drift`` at every corner. Every bench log of the sign-off run is free of the
+       fallback.
+   * - S4
+     - x was parked at vdd in power-down and rose about 0.3 V above vdd when the column came up.
+     - serious
+     - The preamplifier's loads are cut at their sources and d1, d2 are pulled to vss in power-down,
+       so x and y park at vss through the closed az. The ramp stops between 0.97 and 1.41 V.
+     - ``column`` prints ``peak_x_v``, ``peak_y_v`` and the lv gate stress at every corner. Own rows
+       ``runaway_clock``, ``runaway_vdd`` and ``runaway_x``.
+   * - S5
+     - The wake was tested with one column's sinks on vbn and iref 100 ns after pd.
+     - serious
+     - The harness loads vbn with the bank's other 15 sinks, iref arrives 2 us after pd, colbias copies
+       the reference twice into vbn, and the wake is 8 us.
+     - ``column``'s first conversion after pd at every corner, and own row ``az_settling`` at every
+       corner.
+   * - S6
+     - At ss_cold the 1x ramp reached only 0.468 V by the end of convert.
+     - serious
+     - More ramp current and a slightly smaller cap, 9.14 us per 0.5 V at ss_cold.
+     - Own rows ``ramp_decided`` and ``ramp_decided_8x`` (all 16 comparators decide) and
+       ``ramp_end_slope``. The crossings run the ramp bench as well.
+   * - S7
+     - The soft reset still creeps when az opens, so the dark level moves with the previous frame.
+     - moderate
+     - Not changed yet.
+     - Open in ``signoff/pending`` (``image_lag``).
+   * - S8
+     - colbias's kick node couples vdda into vbn.
+     - moderate
+     - Not changed yet. The kick is still on vdda.
+     - Open in ``signoff/pending`` (``vdda_step``).
+   * - S9
+     - A level shifter whose output was high held it on vdda after vdd was lost.
+     - serious
+     - A release device whose source is vdd and whose gate holds the input's last level pulls the
+       latch low once vdd has gone.
+     - Own row ``runaway_vdd_shifters``, with a planted fault that moves the release gate to the input.

@@ -24,8 +24,8 @@ DECK = """dipslope column power, one 1x conversion
 Vrst rst_n 0 PWL(0 0 0.1u 0 {{0.1u+1n}} {{vdd}})
 Vpd pd_logic 0 PWL(0 {{vdd}} {{tpd}} {{vdd}} {{tpd+1n}} 0)
 Vstart start 0 PWL(0 0 0.4u 0 {{0.4u+1n}} {{vdd}} 0.45u {{vdd}} {{0.45u+1n}} 0)
-Iph pd 0 PWL(0 0 5.7u 0 5.72u 3.5n 7.5u 3.5n 7.52u 0)
-.tran 1n 19u uic
+Iph pd 0 PWL(0 0 9.7u 0 9.72u 3.5n 11.5u 3.5n 11.52u 0)
+.tran 1n 23u uic
 .control
 save az_in valid @Vdda[i] @Vddc[i] @Vdd[i]
 run

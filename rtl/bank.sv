@@ -7,9 +7,9 @@
 // starts at E0. The column's code for a decision rising at time t is then
 // floor((t - E0) / 10 ns) + 2 - L, ignoring the flops' setup time.
 module bank #(
-  parameter int LATENCY_8X = 12,
+  parameter int LATENCY_8X = 16,
   parameter int LATENCY_1X = 23,
-  parameter bit FALLING_8X = 1'b0,
+  parameter bit FALLING_8X = 1'b1,
   parameter bit FALLING_1X = 1'b0
 ) (
   input  logic        clk,
@@ -27,7 +27,7 @@ module bank #(
   output logic        convert
 );
 
-  localparam int WAKE_CYCLES = 400;
+  localparam int WAKE_CYCLES = 800;
   localparam int RESET_CYCLES = 100;
   localparam int RELEASE_CYCLES = 20;
   localparam int RELEASE_RESET_CYCLES = 10;

@@ -4,7 +4,7 @@
 // sg13g2_lgcp_1 is marked dont_use in its Liberty and the same source must
 // run in Icarus without the kit's cell models.
 module column #(
-  parameter int LATENCY_8X = 12,
+  parameter int LATENCY_8X = 16,
   parameter int LATENCY_1X = 23
 ) (
   input  logic        clk,

@@ -88,7 +88,7 @@ module tb_logic #(
     sel_cycles = width[2] / 10;
     ramp_cycles = width[3] / 10;
     limit = fast ? 127 : 1023;
-    check($sformatf("az for %0d cycles", az_cycles), az_cycles == (wake ? 500 : 100));
+    check($sformatf("az for %0d cycles", az_cycles), az_cycles == (wake ? 900 : 100));
     check($sformatf("rst_in for %0d cycles", rst_cycles), rst_cycles == az_cycles + 10);
     check($sformatf("ramp_run for %0d cycles", ramp_cycles), ramp_cycles == limit + 1 + LATENCY);
     check($sformatf("sel_in for %0d cycles", sel_cycles), sel_cycles == az_cycles + 20 + 200 + ramp_cycles);

@@ -198,3 +198,76 @@ which disturbed vbn through the sinks' gate-drain capacitance, and colbias's ram
 disturbance into iramp (a 1.8 % dip that recovered over about 2 us). slope8x also switched only 1.9 us
 before the run. The bench now steps the columns 2 us before each run, as the integrate phase does,
 and switches slope8x 4 us before. The ratio is 0.999.
+
+## Column, wake and power-down
+
+**Operating points fell back to a transient start.** The nodes behind cut devices sit on leakage
+only, and after the fallback about three times gmin stayed on the photodiode, which was the whole
+0.3 mV/us droop behind the old column drift. Nodesets worked until the ramp changed. The decks that use
+the harness, and `pd`, now power the supplies up from 0 V over 50 ns and run with `uic`, so no
+operating point is solved. `pd` closes az while awake, because with az open x and y had no DC level.
+The column's drift is now -0.007 to 0.028 count at the three corners (`column`, 8x, schematic).
+
+**Bank bias slow after a late reference.** With iref arriving 2 us after pd and the bank's 15 other
+sinks on vbn, the lone 1 uA diode took about 2.7 us to bring the sinks within 1 %, whatever the kick.
+colbias now copies the reference twice into vbn through a pmos mirror into two diode units, which
+settles within 1 % in 1.7 us. A copy of four settled in 1.2 us but cost 26 uW in the column's power.
+
+**Auto-zero not settled when az opened.** With the bank's bias settling about 3.7 us after pd, y was
+still 1.44 mV from its final value at ss_cold when az opened 5 us after pd (`az_settling`). y's
+common-mode settling in az runs through the diode loads alone, because the tail fixes the pair's total
+current, so its time constant on 4 pF is about 0.45 us, with a slower tail. The wake phase is now
+800 cycles (8 us) in place of 400, and y is within 0.066 mV at ss_cold when az opens.
+
+**Level shifter held its output when vdd was lost.** The cross-coupled latch kept a high output on
+vdda with the logic dead. A node g now keeps the input's high level through a pmos diode on 96 fF, and
+an hv nmos whose source is vdd and whose gate is g pulls the latch low once vdd has gone. Its first
+version leaked 4.9 nA at ff_hot through an lv pull-down on g, which is now an hv device.
+
+**make typ failed at 1x.** Every row is judged on every run, so a 1x run of the column bench failed
+the 8x drift target. 1x has its own bench, `column_1x`, with no rows, and the measurement prints
+`drift_1x_counts` there.
+
+**Codes 8 counts low after the faster comparator.** The comparator's delay at 8x fell from about
+190 ns to about 98 ns, so L of 20 cycles overshot. L is now 12 cycles at 8x and 23 at 1x, both released
+on the rising edge (`column` and `column_1x`, tt, schematic).
+
+## Drawn comparator
+
+**Contacts on 0.13 um gates stuck out of Metal1.** The PCell has no gate contact and the gate is
+narrower than a contact, so a poly pad was added and the Metal1 bar extended.
+
+**Drain pads of 0.3 um devices below the Metal1 minimum area.** The pad is 0.32 x 0.29 um.
+
+**Lone stack pads, short spines and pin boxes failed M2.d, M3.d, M4.d and Pin.f_M4.** Pads were
+enlarged, spines have a 1.2 um minimum length, and pin boxes stay inside their spine.
+
+**Via1 of 0.185 um on the decision units.** Each via corner was snapped on its own. The script now
+snaps the via's centre first.
+
+**Extracted comparator never left the high state.** The x spine ran beside the d1 and azn1 spines,
+25.6 fF to d1 and 13 fF to azn1. x and y now have an empty track and spine slot on each side.
+
+**x stepped 4 mV more than y when az opened, extracted.** The nor's internal node azn1 had a Metal3
+track 52 um long beside x (2.2 fF), and it rises about 1.2 V when az opens. o1 had 4.77 fF to x and
+out 2.3 fF to y, which made the comparator oscillate after az at ff_hot. x and y now run on short
+spines next to the axis with two empty tracks on each side, and the switch rows are ordered so that
+each x stub has one azp and one azb neighbour. The step fell to 0.24 mV at tt, 0.39 mV at ss_cold and
+0.36 mV at ff_hot (a probe deck of the extracted core).
+
+**Faster az drivers moved the offset.** Drivers at twice the size, or a balanced nor and nand, moved
+the extracted offset by 1 to 2 mV, because the dummies' centring assumes that azb leads azp by one
+inverter delay. The drivers stay as drawn, with only the azp inverter's nmos split in two halves.
+
+**Offset spread larger on the extracted core.** The 30-seed offset at tt read sigma 0.76 mV on the
+schematic and 1.14 mV on the extracted core with 8/0.4 um input devices. The extracted netlist draws
+its mismatch device by device in another order, so the two runs have different samples. Recorded
+attempts on the extracted core: 8/0.4 um input devices, -2.84 to 4.00 mV at 3 sigma with one sample
+outside the 4 mV sweep; 8/0.8 um, -2.06 to 3.51 mV (sigma 0.93); 8/1.2 um with the x-side pmos dummy
+at 0.3 um, which centres the nominal offset on the extracted core, and a sweep of 6 mV, -2.85 to
+3.02 mV (sigma 0.98). The same 8/0.8 um comparator read -1.83 to 1.88 mV (sigma 0.62) on the
+schematic. The cause of the wider spread is not found.
+
+**Offset bench could not measure a large negative offset.** With a 4 mV sweep and about 1.8 mV of
+hysteresis, a sample whose rising trip lies below about -2.2 mV stays high through the whole sweep.
+The sweep is 6 mV now, at the same rate.
