@@ -65,12 +65,8 @@ steps: rtl
 	signoff sim $(CONFIG) column --corner tt --at iph2=$(STEPS) -j $(JOBS) --out build/steps
 
 # eight levels across the range at 8x, each corner
-LEVEL_CORNERS := tt ss_cold ff_hot
 levels: rtl
-	@status=0; for corner in $(LEVEL_CORNERS); do \
-	  echo "== levels at $$corner"; \
-	  signoff sim $(JOBS_CONFIG) levels --corner $$corner --out build/levels/$$corner || status=1; \
-	done; exit $$status
+	signoff sim $(JOBS_CONFIG) levels --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/levels
 
 # a missed row still gets its summary, and the target fails after it
 mc:

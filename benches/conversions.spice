@@ -2,7 +2,7 @@
 
 .param tpd=0.3u
 .param clock_pulses=0
-.param tconv={slope8x > 0.5 ? 1.4u : 10.4u}
+.param tconv={slope8x > 0.5 ? 1.4u : 10.6u}
 
 * conversion starts, the first straight after pd falls
 .param tstart1=0.4u

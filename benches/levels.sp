@@ -3,7 +3,7 @@ dipslope column at eight pixel levels across the range
 .param slope8x=1
 .param tpd=0.3u
 .param clock_pulses=0
-.param tconv={slope8x > 0.5 ? 1.4u : 10.4u}
+.param tconv={slope8x > 0.5 ? 1.4u : 10.6u}
 
 * Photocurrents from dark to near the top of the 0.5 V swing. A level can be
 * set from the command line, for example --at level8=7.5n.

@@ -8,9 +8,9 @@
 // floor((t - E0) / 10 ns) + 2 - L, ignoring the flops' setup time.
 module bank #(
   parameter int LATENCY_8X = 16,
-  parameter int LATENCY_1X = 23,
+  parameter int LATENCY_1X = 30,
   parameter bit FALLING_8X = 1'b1,
-  parameter bit FALLING_1X = 1'b0
+  parameter bit FALLING_1X = 1'b1
 ) (
   input  logic        clk,
   input  logic        rst_n,

@@ -5,7 +5,7 @@
 // run in Icarus without the kit's cell models.
 module column #(
   parameter int LATENCY_8X = 16,
-  parameter int LATENCY_1X = 23
+  parameter int LATENCY_1X = 30
 ) (
   input  logic        clk,
   input  logic        rst_n,

@@ -9,9 +9,9 @@
 // decision_n is the comparator output after sg13g2_inv_1, so it is active low.
 module cosim #(
   parameter int LATENCY_8X = 16,
-  parameter int LATENCY_1X = 23,
+  parameter int LATENCY_1X = 30,
   parameter bit FALLING_8X = 1'b1,
-  parameter bit FALLING_1X = 1'b0
+  parameter bit FALLING_1X = 1'b1
 ) (
   input  wire [5:0]  din,
   output wire [19:0] dout
