@@ -129,8 +129,9 @@ LOCAL = {"azp": -0.45, "azb": 0.45, "m1": -1.35, "m2": 1.35, "z1": -2.25, "z2": 
          "x": -4.95, "y": 4.95}
 
 # Summing and hold nodes keep two empty tracks on each side, so that the next
-# track lies beyond the extraction's coupling reach
-QUIET = ["x", "y"]
+# track lies beyond the extraction's coupling reach. The az input does too,
+# because its edge coupled into azb (11 fF) pulled azb 0.19 V below vss.
+QUIET = ["x", "y", "az"]
 QUIET_TRACKS = 2
 
 PORTS = ["vdd", "col", "ramp", "az", "en", "ibp", "out", "vss"]
