@@ -26,53 +26,63 @@ SystemVerilog for sg13g2_stdcell at 100 MHz.
 
 ## Results
 
-Every figure below comes from a schematic simulation through `signoff sim`, one run per corner, with
-the logic running in Icarus through d_cosim where the column is simulated. Nothing is drawn or extracted
-yet. The corners are tt (27 C, 3.3 V and 1.2 V), ss_cold (-20 C, 3.0 V and 1.08 V) and ff_hot (85 C,
-3.6 V and 1.32 V).
+The comparator is drawn, and every figure below comes from a simulation through `signoff sim` with
+the comparator's C-only extraction and the other blocks as schematics with estimated wire loads, one
+run per corner, with the logic running in Icarus through d_cosim where the column is simulated. The
+corners are tt (27 C, 3.3 V and 1.2 V), ss_cold (-20 C, 3.0 V and 1.08 V) and ff_hot (85 C, 3.6 V and
+1.32 V).
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 | --- | --- | --- | --- | --- | --- |
-| code error, 8x, three levels | within 2 counts | -1.00 to -0.17 | 0.99 to 1.51 | -0.92 to -0.87 | column |
+| code error, 8x, three levels | within 2 counts | -0.31 to 0.05 | 0.38 to 1.38 | -0.44 to -0.18 | column |
 | decisions per conversion | exactly 1 | 1 | 1 | 1 | column |
-| column drift during convert, 8x | 0.1 count, own row | 0.08 to 0.12 | 0.01 to 0.03 | 0.03 to 0.04 | column |
-| ramp INL, 1x, 10 to 90 % | 0.49 mV | 0.219 | 0.215 | 0.223 | ramp |
-| comparator delay spread, 1x | under 10 ns | 1.03 | 0.58 | 8.24 | cmp_delay |
-| comparator noise at the column | 300 uV rms | 228 | 186 | 275 | cmp_noise |
-| residual offset, mean and 3 sigma, 30 seeds | within 3 mV | -2.42 to 1.71 | | | cmp_offset |
-| auto-zero loop phase margin | at least 60 deg | 83 | 76 | 88 | az_loop |
-| column power, ramp excluded | 90 uW | 51.6 | | | power |
-| analog power-down current | 100 nA | 2.8 | 1.1 | 50.2 | pd |
+| column drift during convert, 8x | 0.1 count, own row | 0.006 to 0.035 | -0.001 to 0.029 | 0.019 to 0.048 | column |
+| ramp INL, 1x, 10 to 90 % | 0.49 mV | 0.178 | 0.148 | 0.213 | ramp |
+| comparator delay spread, 1x | under 10 ns | 2.33 | 1.92 | 5.29 | cmp_delay |
+| comparator noise at the column | 300 uV rms | 196 | 188 | 253 | cmp_noise |
+| residual offset, mean and 3 sigma, 30 seeds | within 3 mV | -2.85 to 3.02, missed | | | cmp_offset |
+| auto-zero loop phase margin | at least 60 deg | 79.5 | 80.1 | 80.1 | az_loop |
+| column power, ramp excluded | 90 uW | 79.1 | | | power |
+| analog power-down current | 100 nA | 3.0 | 0.5 | 68.6 | pd |
 
-The datasheet (doc/datasheet.md) gives every figure with its run, and lists what was not run. The rows
-still open stand in `signoff/pending`, which CI prints.
+The datasheet (doc/datasheet.md) gives every figure with its run, the drawn core, the runaway and
+wake cases, and what was not run or not met. The rows still open stand in `signoff/pending`, which CI
+prints.
 
 ## Set-up
 
 You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with its XSPICE code models and Icarus
-support for d_cosim, Icarus Verilog, Yosys with `read_slang`, OpenSTA (`sta`), Python 3 with numpy and
-pytest, and `signoff`, the project's sign-off tool.
+support for d_cosim, Icarus Verilog, Yosys with `read_slang`, OpenSTA (`sta`), KLayout, Python 3 with
+numpy, pytest and the klayout module, Magic and Netgen for the layout checks, and `signoff`, the
+project's sign-off tool.
 
 Convert three pixel levels with the whole column on transistors at typical:
 
     make typ SLOPE=8x
 
-`make typ` alone runs the 1x slope. `make corners` runs every bench at the slow and fast corners, and
-`make mc` runs the 30 seeded offset samples.
+`make typ` alone runs the 1x slope. Both print each conversion's code. `make corners` runs every bench
+at the slow and fast corners, `make levels` converts eight levels across the range at 8x at each
+corner, `make steps` steps the middle level across one count at tt, `make crossings` runs each block's
+shortest bench at the crossings of the corners (benches/crossings.toml), and `make mc` runs 200 seeded
+offset samples and prints their summary. `make layout` draws the comparator, checks LU.b and the
+wide-metal spacing with layout/rules.py, and runs DRC, LVS and the extraction. Every configuration
+simulates the extracted comparator, so run it before the benches.
 
 Run the measurement tests, after building the logic:
 
     make test
 
-Sign-off is `signoff run signoff/dipslope.toml`, and CI runs it on every configuration in `signoff/`.
-Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-is on the pending list.
+Sign-off is `signoff run signoff/dipslope.toml` for the column and `signoff run
+signoff/comparator.toml` for the drawn core (DRC, LVS and one row on the comparator alone), and CI
+runs it on every configuration in `signoff/` after `make layout`. Only a run whose last line is
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 ## Layout of the repository
 
 | folder | holds |
 | --- | --- |
 | ip | one hand-written SPICE subcircuit a block, and column.spice, which wires a column and its bank |
+| layout | the comparator's klayout.db script, the own LU.b and wide-metal check, and the snapshot script |
 | benches | ngspice decks, one a bench, and the harness that the column decks share |
 | measure | Python measurements that the benches call |
 | rtl, tb | bank and column logic, the d_cosim top, and the logic's testbenches |

@@ -7,9 +7,12 @@ feedthrough. A ramp shared by a bank of 16 columns rises from vss while the colu
 signal level, and a counter shared by the bank is captured by each column when its comparator
 decides. The code is the captured count less the latency L, saturated at 0 and 1023.
 
-Every figure here comes from schematic simulation. Nothing is drawn or extracted yet, and the
-real-number model is not built. Each figure names its bench, run through `signoff sim` on the
-configuration `signoff/dipslope.toml`, one run per corner.
+The comparator is drawn (layout/comparator.py) and every bench that contains it simulates its
+C-only extraction, with the pixel, sink, bias, ramp and level shifters as schematics with estimated
+wire loads. A figure marked "extracted" comes from such a run, and one marked "schematic" from a run
+of the schematic comparator. Unless a run is named, a figure comes from `signoff sim` of its bench
+on `signoff/dipslope.toml`, one run per corner, made on 2026-12-25 with the design as committed. The
+real-number model is not built.
 
 ## Pins of one column and its bank
 
@@ -29,79 +32,126 @@ configuration `signoff/dipslope.toml`, one run per corner.
 | valid | vdd | output | asserted when convert ends, held until the next convert |
 | overflow, underflow | vdd | output | code saturated at 1023 or at 0 |
 
+
 ## Conversion sequence
 
 | phase | length | what happens |
 | --- | --- | --- |
-| wake | 4 us, only for the first start after pd or reset | bias, reference and auto-zero settle with az closed |
+| wake | 8 us, only for the first start after pd or reset | bias, reference and auto-zero settle with az closed |
 | reset | 1 us | photodiode reset, preamplifier auto-zeroed at the column's reset level |
 | release | 0.2 us | az opens, then rst falls 0.1 us later |
 | integrate | 2 us | photocurrent discharges the photodiode |
 | convert | 128 + L counts at 8x, 1024 + L at 1x | ramp and counter run, each column captures at its first synchronised decision |
 | done | until the next start | code, valid and the flags are held |
 
-L is 20 counts at 8x and 39 at 1x, set from the comparator's delay in the `column` bench, and the ramp
-is released on the rising clock edge at both slopes.
+L is 16 counts at 8x and 30 at 1x, and at both slopes the ramp is released on the falling clock edge,
+half a cycle before the count starts. Both were set from the extracted comparator's delay in the
+`column` and `column_1x` benches at tt, ss_cold and ff_hot. The wake is long enough for the bank's bias
+to settle from a reference that arrives 2 us after pd falls and for y to settle within 0.1 mV.
 
 ## Performance
 
-| figure | limit | tt | ss_cold | ff_hot | bench |
-| --- | --- | --- | --- | --- | --- |
-| code error at 8x, three levels | within 2 counts | -1.00 to -0.17 | 0.99 to 1.51 | -0.92 to -0.87 | column |
-| decisions per conversion | exactly 1 | 1 | 1 | 1 | column |
-| column drift during convert, 8x | 0.1 count, own row `column_drift` | 0.08 to 0.12 | 0.01 to 0.03 | 0.03 to 0.04 | column |
-| sink headroom at full scale | above 0 V | 0.74 V | 0.42 V | 1.08 V | column |
-| ramp INL at 1x, 10 to 90 % | 0.49 mV (stretch 0.245 mV) | 0.219 | 0.215 | 0.223 | ramp |
-| ramp INL at 8x | | 0.313 | 0.363 | 0.248 | ramp |
-| 8x slope over eight times 1x | 0.99 to 1.01 | 0.992 | 0.994 | 0.990 | ramp |
-| smallest comparator bias in a bank | at least 1.5 uA | 1.95 | 1.93 | 1.98 | ramp |
-| comparator delay spread at 1x | under 10 ns | 1.03 | 0.58 | 8.24 | cmp_delay |
-| comparator noise at the column | within 300 uV rms | 228 | 186 | 275 | cmp_noise |
-| residual offset, mean + 3 sigma, 30 seeds | within 3 mV | -2.42 to 1.71 | | | cmp_offset |
-| auto-zero loop phase margin | at least 60 deg | 83 | 76 | 88 | az_loop |
-| column power, ramp excluded | within 90 uW | 51.6 | | | power |
-| analog power-down current | within 100 nA | 2.8 | 1.1 | 50.2 | pd |
-
 The corners are tt (27 C, vdda 3.3 V, vdd 1.2 V), ss_cold (-20 C, 3.0 V, 1.08 V, passives at their
-worst) and ff_hot (85 C, 3.6 V, 1.32 V, passives at their best). At 1x the column bench converts the
-same three levels at tt with a code error of -0.35 to 0.05 count (`make typ`).
+worst) and ff_hot (85 C, 3.6 V, 1.32 V, passives at their best).
+
+| figure | limit | tt | ss_cold | ff_hot | bench | source |
+| --- | --- | --- | --- | --- | --- | --- |
+| code error at 8x, three levels | within 2 counts | -0.31 to 0.05 | 0.38 to 1.38 | -0.44 to -0.18 | column | extracted |
+| decisions per conversion | exactly 1 | 1 | 1 | 1 | column | extracted |
+| column drift during convert, 8x | 0.1 count, own row | 0.006 to 0.035 | -0.001 to 0.029 | 0.019 to 0.048 | column | extracted |
+| sink headroom at full scale | above 0 V | 0.74 V | 0.42 V | 1.08 V | column | extracted |
+| ramp INL at 1x, 10 to 90 % | 0.49 mV (stretch 0.245 mV) | 0.178 | 0.148 | 0.213 | ramp | extracted |
+| 8x slope over eight times 1x | 0.99 to 1.01, own row | 0.99993 | 0.99998 | 0.99994 | ramp | extracted |
+| comparators of 16 that decide, 1x and 8x | 16, own rows | 16, 16 | 16, 16 | 16, 16 | ramp | extracted |
+| slope over the last 5 % of convert | at least 0.95, own row | 0.996 | 0.997 | 0.951 | ramp | extracted |
+| comparator delay at 1x, mean of five levels | | 270.5 ns | 267.4 ns | 256.4 ns | cmp_delay | extracted |
+| comparator delay at 8x, mean of five levels | | 142.8 ns | 152.5 ns | 139.2 ns | cmp_delay | extracted |
+| comparator delay spread at 1x | under 10 ns | 2.33 | 1.92 | 5.29 | cmp_delay | extracted |
+| comparator noise at the column | within 300 uV rms | 196 | 188 | 253 | cmp_noise | extracted |
+| residual offset, mean and 3 sigma, 30 seeds | within 3 mV | -2.85 to 3.02, missed | | | cmp_offset | extracted |
+| auto-zero loop phase margin | at least 60 deg | 79.5 | 80.1 | 80.1 | az_loop | extracted |
+| y at az opening after pd, from its final value | within 0.1 mV, own row | 0.072 | 0.074 | 0.055 | az_settling | extracted |
+| column power, ramp excluded | within 90 uW | 79.1 | | | power | extracted |
+| analog power-down current | within 100 nA | 3.0 | 0.5 | 68.6 | pd | extracted |
+
+At 1x the `column_1x` bench converts the same three levels at tt with a code error of
+-0.99 to -0.13 count (`make typ`, extracted comparator).
 
 ![Three conversions at 8x](column_tt.png)
 
-The plot shows the `column` bench at tt on the schematic: the column falls by the photo signal during
-integrate, the ramp rises during convert, and the comparator decides once in each conversion.
-Both plots are generated by `doc/plots.py` from the benches' waveforms.
+The plot shows the `column` bench at tt with the extracted comparator: the column falls by the photo
+signal during integrate, the ramp rises during convert, and the comparator decides once in each
+conversion. Both plots are generated by `doc/plots.py` from the benches' waveforms.
 
 ![Ramp INL at 1x](ramp_inl_tt.png)
 
-The plot shows the ramp's deviation from its best-fit line in the `ramp` bench at tt on the schematic,
-with all 16 comparators on the bus.
+The plot shows the ramp's deviation from its best-fit line in the `ramp` bench at tt, with all 16
+extracted comparators on the bus.
 
-### Latency and the code error over corners
+### Input range and ramp
 
-The comparator's delay at 8x is about 190 ns at tt and about 19 ns longer at ss_cold, so the code
-error moves by about 1.9 counts between those corners, against 0.3 count in the plan's budget. L is
-therefore set to centre the error across the corners, not at tt alone. At 8x L is 20 counts with the
-ramp released on the rising edge, and at 1x it is 39 counts on the rising edge.
+The ramp swings 0.5 V in 8.01 us at tt, 8.95 us at ss_cold and 7.11 us at ff_hot at 1x (`ramp`), so
+the whole 0.5 V pixel swing and a dark pedestal convert at every corner. A 1x code is therefore
+0.63 mV at tt, and 0.5 V spans about 790 codes there,
+and the gain moves by about 26 % from ss_cold to ff_hot, mostly with the integrating capacitor and
+the bias current.
 
-The middle level, stepped at tt and 8x over 11 levels 0.094 count apart (`make steps`, schematic),
-read code 66 at every level, with code errors from -1.11 to -0.17 count. The quantisation error at tt
-thus sits between about -1.1 and -0.1 count, inside the 2-count limit but outside the design review's
-target of +-0.75 count at tt. Releasing the ramp half a cycle later would centre tt and push ss_cold
-past 2 counts, so the target waits for a smaller change of the comparator's delay over the corners.
+### Code error over levels and corners
+
+`make levels` converts eight levels from the dark pedestal to the top of the pixel's swing at 8x at
+each corner (`levels`, extracted comparator, run on 2026-12-25 before the az input's tracks were
+re-routed, which moved the nominal offset by at most 0.3 mV, under 0.07 count at 8x).
+
+| corner | expected codes | code error | worst |
+| --- | --- | --- | --- |
+| tt | 4.8 to 107.3 | -0.78 to 0.42 | -0.78 at code 4 |
+| ss_cold | 4.3 to 107.0 | -0.34 to 1.70 | 1.70 at code 64 |
+| ff_hot | 5.2 to 107.4 | -0.76 to 0.06 | -0.76 at code 62 |
+
+The worst code error over the levels and corners is 1.70 counts at ss_cold, against the limit of 2.
+
+{steps}
+
+The comparator's delay at 8x changes by 13.3 ns over the three corners on the extracted core, against
+the 5 ns that the design review asked for. On the schematic it changed by 5.6 ns (98.4, 103.3 and
+97.7 ns). The drawn core's wiring adds about 45 ns at 8x and widens the change. This stands in
+`signoff/pending`.
+
+### Mismatch
+
+{mc}
 
 ### Power
 
-Column power at tt is 31.9 uW from the transistors over one 1x conversion (13.2 uW from vdda and
-18.7 uW from the 1.2 V supplies) and 19.6 uW of logic, one column's logic and a sixteenth of the bank's,
-from OpenSTA's `report_power` on the synthesised netlist with the activity of a 16-column conversion.
-The clock tree is not counted yet, and the logic exceeds the 9 uW that the plan allotted it.
+Column power at tt is 79.1 uW: 59.6 uW from the transistors over one 1x conversion (27.2 uW from vdda
+and 32.4 uW from the 1.2 V supplies) and 19.5 uW of logic, one column's logic and a sixteenth of the
+bank's, from OpenSTA's `report_power` on the synthesised netlist with the activity of a 16-column
+conversion. The clock tree is not counted yet. The power bench charges the whole bank's bias to one
+column.
 
 ### Noise
 
 The comparator's noise is an estimate from `.noise` at the operating point after auto-zero, with the
-kT/C of x, y and the ramp added, because ngspice has no periodic noise analysis. The ramp's share is
-taken with 5.4 pF on the ramp, which overstates it now that the ramp carries about 25 pF.
+kT/C of x, y and the ramp added, because ngspice has no periodic noise analysis. At ff_hot it is made
+of the preamplifier (158 uV), the kT/C of x (175 uV) and y (81 uV), and the ramp (43 uV).
+
+## Power-down and wake
+
+In power-down every bias branch is cut, the preamplifier's loads are cut at their sources, and x and
+y are parked at vss through the closed auto-zero switches, so the column's rise at wake cannot lift x
+past the lv rating. The level shifters come up low without vdd and fall low if vdd is lost while their
+outputs are high. A ramp left running stops between 0.98 V (ff_hot) and 1.41 V (ss_cold).
+
+| case | limit | tt | ss_cold | ff_hot | bench |
+| --- | --- | --- | --- | --- | --- |
+| peak x and lv gate stress, clock stopped in convert | 1.5 V | 1.39 V | 1.27 V | 1.51 V, missed | runaway_clock |
+| peak x and lv gate stress, vdd lost in convert | 1.5 V | 1.39 V | 1.27 V | 1.50 V | runaway_vdd |
+| highest level shifter output without vdd | 0.3 V | 50 nV | 39 nV | 0.17 uV | runaway_vdd |
+| highest x of 16 comparators, ramp left running | 1.5 V | 1.13 V | 1.07 V | 1.19 V | ramp |
+
+x itself stays at or below 1.19 V in every case. The 1.51 V at ff_hot is the gate-to-bulk voltage of
+the auto-zero pmos devices while azb undershoots to -0.19 V as az switches, through its coupling to
+azp in the drawn core. It is unmet and stands in `signoff/pending`.
 
 ## Device stress
 
@@ -110,22 +160,37 @@ its reset and select gates to vdda with the bulk at vss, so their gates see the 
 
 | device | tt | ss_cold | ff_hot | rating |
 | --- | --- | --- | --- | --- |
-| reset gate | 3.37 V | 3.05 V | 3.68 V | 3.3 V |
-| source follower gate | 3.30 V | 2.91 V | 3.39 V | 3.3 V |
-| select gate | 3.35 V | 3.05 V | 3.66 V | 3.3 V |
+| reset gate | 3.36 V | 3.05 V | 3.66 V | 3.3 V |
+| source follower gate | 3.21 V | 2.92 V | 3.49 V | 3.3 V |
+| select gate | 3.35 V | 3.04 V | 3.65 V | 3.3 V |
 
 The reset and select gates exceed the 3.3 V rating at tt by the buffer's overshoot and at ff_hot by
 the supply, and the source follower's gate exceeds it at ff_hot. This is unmet, and it is forced by the
-3T pixel with its gates driven to vdda. The level shifters, the bias and the ramp park their control
-and mirror gates at vdda, which is up to 3.6 V at ff_hot, with every such device at the longer lengths
-of the hv rating.
+3T pixel with its gates driven to vdda. The level shifters' hv devices see 3.6 to 3.76 V at ff_hot in
+a block run outside CI, which is unmet as well.
 
-## Not run
+## Drawn comparator
 
-- The drawn comparator core, its DRC, LVS and extraction, and the extracted delay spread.
+The core is 156.2 um by 186.4 um (29,118 um2) and holds the comparator with its auto-zero switches,
+the 400 fF caps C1 and C2, the 4 pF hold cap and the preamplifier's pole caps. The input pair, the
+loads and bleeders, the mirrors and the decision pair are each common-centroid with dummies at both
+ends, and x and y are routed as mirror images next to the axis. `make layout` draws it, checks LU.b
+and the wide-metal spacing with the project's own script, and runs DRC, LVS and the extraction
+through `signoff/comparator.toml`. The largest distance from N+ diffusion to a substrate tie is
+9.67 um against 20 um. A column's estimated area is not given yet.
+
+![Drawn comparator](comparator_layout.png)
+
+## Crossings
+
+{crossings}
+
+## Not run or not met
+
 - The real-number model, its agreement with the transistors and the dynamic range.
 - The logic's self-checking bench and reset test as sign-off rows, and the stock OpenROAD flow.
+- The residual offset on the extracted comparator (missed), the runaway case at ff_hot (missed), the
+  design review's 5 ns corner change of the comparator's delay (missed), and the pixel's and level
+  shifters' gate stress (unmet).
 - Mismatch at ss_cold and ff_hot, and mismatch of the ramp and the bias.
-- The crossings of the corners (slow and cold, fast and hot at low supply, passives against
-  transistors), apart from one ramp run at ff_hot with the low supplies (INL 0.244 mV).
-- The runaway runs with the clock stopped during convert and with vdd absent.
+- The image lag of the soft reset, and the column with a step on vdda.
