@@ -40,7 +40,7 @@ corners are tt (27 C, 3.3 V and 1.2 V), ss_cold (-20 C, 3.0 V and 1.08 V) and ff
 | ramp INL, 1x, 10 to 90 % | 0.49 mV | 0.178 | 0.148 | 0.213 | ramp |
 | comparator delay spread, 1x | under 10 ns | 2.33 | 1.92 | 5.29 | cmp_delay |
 | comparator noise at the column | 300 uV rms | 196 | 188 | 253 | cmp_noise |
-| residual offset, mean and 3 sigma, 30 seeds | within 3 mV | -2.85 to 3.02, missed | | | cmp_offset |
+| residual offset, mean and 3 sigma, 30 seeds | within 3 mV | -3.86 to 2.78, missed | | | cmp_offset |
 | auto-zero loop phase margin | at least 60 deg | 79.5 | 80.1 | 80.1 | az_loop |
 | column power, ramp excluded | 90 uW | 79.1 | | | power |
 | analog power-down current | 100 nA | 3.0 | 0.5 | 68.6 | pd |

@@ -68,7 +68,7 @@ worst) and ff_hot (85 C, 3.6 V, 1.32 V, passives at their best).
 | comparator delay at 8x, mean of five levels | | 142.8 ns | 152.5 ns | 139.2 ns | cmp_delay | extracted |
 | comparator delay spread at 1x | under 10 ns | 2.33 | 1.92 | 5.29 | cmp_delay | extracted |
 | comparator noise at the column | within 300 uV rms | 196 | 188 | 253 | cmp_noise | extracted |
-| residual offset, mean and 3 sigma, 30 seeds | within 3 mV | -2.85 to 3.02, missed | | | cmp_offset | extracted |
+| residual offset, mean and 3 sigma, 30 seeds | within 3 mV | -3.86 to 2.78, missed | | | cmp_offset | extracted |
 | auto-zero loop phase margin | at least 60 deg | 79.5 | 80.1 | 80.1 | az_loop | extracted |
 | y at az opening after pd, from its final value | within 0.1 mV, own row | 0.072 | 0.074 | 0.055 | az_settling | extracted |
 | column power, ramp excluded | within 90 uW | 79.1 | | | power | extracted |
@@ -144,14 +144,15 @@ outputs are high. A ramp left running stops between 0.98 V (ff_hot) and 1.41 V (
 
 | case | limit | tt | ss_cold | ff_hot | bench |
 | --- | --- | --- | --- | --- | --- |
-| peak x and lv gate stress, clock stopped in convert | 1.5 V | 1.39 V | 1.27 V | 1.51 V, missed | runaway_clock |
+| peak x and lv gate stress, clock stopped in convert | 1.5 V | 1.39 V | 1.27 V | 1.36 V | runaway_clock |
 | peak x and lv gate stress, vdd lost in convert | 1.5 V | 1.39 V | 1.27 V | 1.50 V | runaway_vdd |
 | highest level shifter output without vdd | 0.3 V | 50 nV | 39 nV | 0.17 uV | runaway_vdd |
 | highest x of 16 comparators, ramp left running | 1.5 V | 1.13 V | 1.07 V | 1.19 V | ramp |
 
-x itself stays at or below 1.19 V in every case. The 1.51 V at ff_hot is the gate-to-bulk voltage of
-the auto-zero pmos devices while azb undershoots to -0.19 V as az switches, through its coupling to
-azp in the drawn core. It is unmet and stands in `signoff/pending`.
+x itself stays at or below 1.19 V in every case. The rest of each figure is the gate stress of the
+auto-zero devices while az switches. Before the az input was given empty tracks in the drawn core, its
+edge pulled azb 0.19 V below vss through 11 fF of coupling, and the clock-stopped case read 1.51 V at
+ff_hot.
 
 ## Device stress
 
@@ -171,13 +172,13 @@ a block run outside CI, which is unmet as well.
 
 ## Drawn comparator
 
-The core is 156.2 um by 186.4 um (29,118 um2) and holds the comparator with its auto-zero switches,
+The core is 156.2 um by 191.5 um (29,918 um2) and holds the comparator with its auto-zero switches,
 the 400 fF caps C1 and C2, the 4 pF hold cap and the preamplifier's pole caps. The input pair, the
 loads and bleeders, the mirrors and the decision pair are each common-centroid with dummies at both
 ends, and x and y are routed as mirror images next to the axis. `make layout` draws it, checks LU.b
 and the wide-metal spacing with the project's own script, and runs DRC, LVS and the extraction
 through `signoff/comparator.toml`. The largest distance from N+ diffusion to a substrate tie is
-9.67 um against 20 um. A column's estimated area is not given yet.
+10.95 um against 20 um. A column's estimated area is not given yet.
 
 ![Drawn comparator](comparator_layout.png)
 
@@ -189,8 +190,7 @@ through `signoff/comparator.toml`. The largest distance from N+ diffusion to a s
 
 - The real-number model, its agreement with the transistors and the dynamic range.
 - The logic's self-checking bench and reset test as sign-off rows, and the stock OpenROAD flow.
-- The residual offset on the extracted comparator (missed), the runaway case at ff_hot (missed), the
-  design review's 5 ns corner change of the comparator's delay (missed), and the pixel's and level
-  shifters' gate stress (unmet).
+- The residual offset on the extracted comparator (missed), the design review's 5 ns corner change
+  of the comparator's delay (missed), and the pixel's and level shifters' gate stress (unmet).
 - Mismatch at ss_cold and ff_hot, and mismatch of the ramp and the bias.
 - The image lag of the soft reset, and the column with a step on vdda.
