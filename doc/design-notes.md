@@ -259,6 +259,12 @@ each x stub has one azp and one azb neighbour. The step fell to 0.24 mV at tt, 0
 the extracted offset by 1 to 2 mV, because the dummies' centring assumes that azb leads azp by one
 inverter delay. The drivers stay as drawn, with only the azp inverter's nmos split in two halves.
 
+**Gate stress of 1.51 V at ff_hot in the clock-stopped runaway.** x peaked at only 1.19 V, but azb
+fell to -0.19 V when az switched, so the auto-zero pmos devices saw 1.51 V from gate to bulk. The az
+input's track ran beside azb with 11 fF of coupling, and azb is held only weakly while the nor's
+pull-down turns off. The az input now keeps two empty tracks on each side, like x and y, and the case
+reads 1.36 V. The re-route moved the nominal offset by 0.2 to 0.3 mV.
+
 **Offset spread larger on the extracted core.** The 30-seed offset at tt read sigma 0.76 mV on the
 schematic and 1.14 mV on the extracted core with 8/0.4 um input devices. The extracted netlist draws
 its mismatch device by device in another order, so the two runs have different samples. Recorded
@@ -266,7 +272,8 @@ attempts on the extracted core: 8/0.4 um input devices, -2.84 to 4.00 mV at 3 si
 outside the 4 mV sweep; 8/0.8 um, -2.06 to 3.51 mV (sigma 0.93); 8/1.2 um with the x-side pmos dummy
 at 0.3 um, which centres the nominal offset on the extracted core, and a sweep of 6 mV, -2.85 to
 3.02 mV (sigma 0.98). The same 8/0.8 um comparator read -1.83 to 1.88 mV (sigma 0.62) on the
-schematic. The cause of the wider spread is not found.
+schematic. After the az re-route the extracted core reads -3.86 to 2.78 mV (sigma 1.11). The cause of
+the wider spread is not found, and the row stands in `signoff/pending`.
 
 **Offset bench could not measure a large negative offset.** With a 4 mV sweep and about 1.8 mV of
 hysteresis, a sample whose rising trip lies below about -2.2 mV stays high through the whole sweep.
