@@ -100,6 +100,13 @@ def bowed_inl(sag, duration):
     return abs(curvature) * (times[1] - times[0]) ** 2 / 6
 
 
+def measure_fails(folder, monkeypatch):
+    """Run the measurement on a run folder and expect it to fail."""
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    with pytest.raises(MeasureError):
+        ramp.measure()
+
+
 # straight line
 def test_straight_ramp_has_no_inl(tmp_path, monkeypatch, capsys):
     print("checking a straight ramp")
@@ -151,9 +158,7 @@ def test_slope_ratio_is_known(tmp_path, monkeypatch, capsys, fast_first):
 def test_ramp_short_of_ninety_percent_fails(tmp_path, monkeypatch):
     print("checking a ramp that stops at 80 % of full scale")
     table(tmp_path, limit=0.4)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(MeasureError):
-        ramp.measure()
+    measure_fails(tmp_path, monkeypatch)
 
 
 def test_falling_ramp_fails(tmp_path, monkeypatch):
@@ -162,9 +167,7 @@ def test_falling_ramp_fails(tmp_path, monkeypatch):
     data = np.loadtxt(path)
     data[:, 1] = -data[:, 1]
     np.savetxt(path, data)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(MeasureError):
-        ramp.measure()
+    measure_fails(tmp_path, monkeypatch)
 
 
 def test_missing_eight_times_run_fails(tmp_path, monkeypatch):
@@ -173,25 +176,19 @@ def test_missing_eight_times_run_fails(tmp_path, monkeypatch):
     data = np.loadtxt(path)
     data[:, 5] = 0.0
     np.savetxt(path, data)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(MeasureError):
-        ramp.measure()
+    measure_fails(tmp_path, monkeypatch)
 
 
 def test_missing_decisions_fail(tmp_path, monkeypatch):
     print("checking a run folder without the comparator outputs")
     table(tmp_path)
     os.remove(tmp_path / "decisions.txt")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(MeasureError):
-        ramp.measure()
+    measure_fails(tmp_path, monkeypatch)
 
 
 def test_missing_table_fails(tmp_path, monkeypatch):
     print("checking a run folder with no table")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(MeasureError):
-        ramp.measure()
+    measure_fails(tmp_path, monkeypatch)
 
 
 def test_garbled_table_exits_nonzero(tmp_path, run_failing):
@@ -220,26 +217,20 @@ def test_highest_summing_node_wins(tmp_path, monkeypatch, capsys, highest):
 def test_creeping_ramp_fails(tmp_path, monkeypatch):
     print("checking a held ramp that still rises 5 mV a microsecond")
     table(tmp_path, creep=5e-3)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(MeasureError):
-        ramp.measure()
+    measure_fails(tmp_path, monkeypatch)
 
 
 def test_missing_hold_fails(tmp_path, monkeypatch):
     print("checking a run whose ramp_run ends low")
     table(tmp_path, hold=None)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(MeasureError):
-        ramp.measure()
+    measure_fails(tmp_path, monkeypatch)
 
 
 def test_missing_summing_nodes_fail(tmp_path, monkeypatch):
     print("checking a run folder without the summing nodes")
     table(tmp_path)
     os.remove(tmp_path / "summing.txt")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(MeasureError):
-        ramp.measure()
+    measure_fails(tmp_path, monkeypatch)
 
 
 # decisions near the end of a run
