@@ -91,10 +91,9 @@ Plan review
      - With a whole-cycle latency the quantisation error spans a full count.
      - serious
      - ramp_run is released on the clock edge that leaves about half a cycle over at tt.
-     - A run of the ``column`` bench at tt, 8x, with the middle level at 11 levels 0.094 count apart
-       (``make steps``, schematic). Every step read code 66, with errors from -1.11 to -0.17 count:
-       the review's +-0.75 count is missed, because L centres the error over the corners rather than
-       at tt. Listed in ``signoff/pending`` as ``review_quantisation``.
+     - ``make steps``: the ``column`` bench at tt, 8x, with the middle level at 12 levels about 0.09
+       count apart, on the extracted comparator. The errors span -0.41 to 0.50 count, within the
+       review's +-0.75 count, with L at 16 cycles and the ramp released on the falling edge.
    * - R12
      - With code = count - L, late crossings read as overflow and early ones wrapped.
      - moderate

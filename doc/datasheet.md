@@ -110,7 +110,10 @@ re-routed, which moved the nominal offset by at most 0.3 mV, under 0.07 count at
 
 The worst code error over the levels and corners is 1.70 counts at ss_cold, against the limit of 2.
 
-{steps}
+`make steps` steps the middle level at tt and 8x over 12 levels 7 pA of photocurrent apart, which
+spans 50.95 to 51.96 expected counts (`column`, extracted comparator, same run state as the level
+sweep). The codes read 51 and 52, with code errors from -0.41 to 0.50 count, within the design
+review's target of +-0.75 count at tt.
 
 The comparator's delay at 8x changes by 13.3 ns over the three corners on the extracted core, against
 the 5 ns that the design review asked for. On the schematic it changed by 5.6 ns (98.4, 103.3 and

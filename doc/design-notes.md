@@ -47,8 +47,9 @@ over 11 levels 0.094 count apart, schematic) read code 66 at every level, errors
 count. Cause: L and the release edge centre the code error over the three corners, because the
 comparator's delay at 8x changes by about 1.9 counts from tt to ss_cold, so tt sits half a count low.
 Releasing the ramp on the falling edge would centre tt but move ss_cold (0.99 to 1.51 count at three
-levels) towards and past 2 counts. Not fixed: it needs a smaller change of the delay over the corners,
-and stands in `signoff/pending` as `review_quantisation`.
+levels) towards and past 2 counts. Fixed with the faster comparator: with L at 16 cycles on the
+falling edge, `make steps` on the extracted comparator reads -0.41 to 0.50 count at tt, and the code
+error at ss_cold stays within 1.70 counts over eight levels.
 
 ## Logic
 
