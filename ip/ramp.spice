@@ -39,10 +39,10 @@ XMA8 ramp n1 c8 vdda sg13_hv_pmos w=2u l=2u m=42
 * its threshold, near 1.0 V at ff and 85 C, so a ramp left running holds
 * there however long the clock stops. Its own well sits on the ramp, because
 * a well at vdda would raise the stop by about 0.6 V through body effect.
-* nv comes from its own wide diode, 0.13 to 0.15 V below the cascode gate.
+* nv comes from its own narrow diode.
 XMSV sv vss vdda vdda sg13_hv_pmos w=1u l=0.5u
 XMBV nv iramp sv vdda sg13_hv_pmos w=2u l=8u          $ one unit, 0.25 uA
-XMKV nv nv vss vss sg13_hv_nmos w=4u l=1u
+XMKV nv nv vss vss sg13_hv_nmos w=1u l=2u             $ narrow, so the stop clears the 1x convert's end at ff
 XMV ramp nv vss ramp sg13_hv_pmos w=80u l=0.5u ng=8
 
 * reset switch
