@@ -64,7 +64,7 @@ Plan review
    * - R7
      - A ramp left running charges towards vdda and drives x past the lv gate rating.
      - serious
-     - A pmos clamp stops the ramp between 0.97 and 1.41 V over the corners, and every control is safe
+     - A pmos clamp stops the ramp between 1.07 and 1.48 V over the corners, and every control is safe
        at 0. The level shifters fall low without vdd (S9).
      - Own rows ``runaway_clock`` (clock stopped 0.5 us into an 8x convert), ``runaway_vdd`` (vdd lost
        during convert with vdda up), ``runaway_vdd_shifters`` and ``runaway_x`` (the ramp bench's 16
@@ -187,7 +187,7 @@ Review of the schematic column
      - x was parked at vdd in power-down and rose about 0.3 V above vdd when the column came up.
      - serious
      - The preamplifier's loads are cut at their sources and d1, d2 are pulled to vss in power-down,
-       so x and y park at vss through the closed az. The ramp stops between 0.97 and 1.41 V.
+       so x and y park at vss through the closed az. The ramp stops between 1.07 and 1.48 V.
      - ``column`` prints ``peak_x_v``, ``peak_y_v`` and the lv gate stress at every corner. Own rows
        ``runaway_clock``, ``runaway_vdd`` and ``runaway_x``.
    * - S5

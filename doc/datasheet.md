@@ -122,7 +122,22 @@ the 5 ns that the design review asked for. On the schematic it changed by 5.6 ns
 
 ### Mismatch
 
-{mc}
+`make mc` runs 200 seeded offset samples at tt on the extracted comparator and prints their summary
+with `doc/mc_summary.py` (run on 2026-12-25 with the design as committed, before the ramp's stop was
+raised, which the offset bench does not contain).
+
+| figure | value |
+| --- | --- |
+| offset mean | -0.32 mV |
+| offset sigma | 1.00 mV |
+| mean minus and plus 3 sigma | -3.32 to 2.68 mV |
+| worst sample | -2.91 mV (sample 82) |
+| hysteresis | 1.01 to 2.82 mV, mean 1.77 mV, sigma 0.34 mV |
+| samples without hysteresis | 0 of 200 |
+
+The 3-sigma bound misses the 3 mV limit on the extracted core. CI's 30 samples read -3.86 to 2.78 mV.
+The same comparator read a sigma of 0.62 mV on the schematic, and the cause of the wider spread after
+extraction is not found (see the design notes).
 
 ### Power
 
@@ -143,7 +158,7 @@ of the preamplifier (158 uV), the kT/C of x (175 uV) and y (81 uV), and the ramp
 In power-down every bias branch is cut, the preamplifier's loads are cut at their sources, and x and
 y are parked at vss through the closed auto-zero switches, so the column's rise at wake cannot lift x
 past the lv rating. The level shifters come up low without vdd and fall low if vdd is lost while their
-outputs are high. A ramp left running stops between 0.98 V (ff_hot) and 1.41 V (ss_cold).
+outputs are high. A ramp left running stops between 1.07 V (ff_hot) and 1.48 V (ss_cold).
 
 | case | limit | tt | ss_cold | ff_hot | bench |
 | --- | --- | --- | --- | --- | --- |

@@ -200,6 +200,12 @@ disturbance into iramp (a 1.8 % dip that recovered over about 2 us). slope8x als
 before the run. The bench now steps the columns 2 us before each run, as the integrate phase does,
 and switches slope8x 4 us before. The ratio is 0.999.
 
+**Ramp bent at the end of a 1x convert at ff_hot.** With L at 30 cycles the 1x convert ends 70 ns
+later, and at ff_hot the stop pmos already took part of the current there, so the slope over the last
+5 % fell to 0.947 against the own row's 0.95 (CI run on a clean clone). The stop's bias diode is now
+1/2 um in place of 4/1 um, which raises the stop by about 90 mV to 1.07 V at ff_hot and 1.48 V at
+ss_cold, and the end slope reads 0.987 at ff_hot (`ramp`, extracted comparators).
+
 ## Column, wake and power-down
 
 **Operating points fell back to a transient start.** The nodes behind cut devices sit on leakage
