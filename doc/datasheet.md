@@ -202,13 +202,39 @@ through `signoff/comparator.toml`. The largest distance from N+ diffusion to a s
 
 ## Crossings
 
-{crossings}
+`make crossings` runs each block's shortest bench at five crossings of the corners in
+`benches/crossings.toml`, once and outside CI (run on 2026-12-25, extracted comparator). The ramp
+bench ran before the ramp's stop was raised by about 90 mV, and the other benches after it.
+
+| crossing | process, temperature, vdd, vdda, passives |
+| --- | --- |
+| slow_cold | ss, -20 C, 1.08 V, 3.0 V, typical |
+| slow_hot | ss, 85 C, 1.08 V, 3.0 V, typical |
+| fast_hot_low | ff, 85 C, 1.08 V, 3.0 V, typical |
+| slow_cold_bcs | ss, -20 C, 1.08 V, 3.0 V, best case |
+| fast_hot_wcs | ff, 85 C, 1.32 V, 3.6 V, worst case |
+
+| figure | limit | slow_cold | slow_hot | fast_hot_low | slow_cold_bcs | fast_hot_wcs |
+| --- | --- | --- | --- | --- | --- | --- |
+| code error at 8x, three levels (column) | within 2 counts | 0.24 to 1.13 | 2.53 to 2.67, missed | 0.39 to 0.59 | -0.13 to 0.18 | 0.32 to 0.82 |
+| decisions per conversion (column) | exactly 1 | 1 | 1 | 1 | 1 | 1 |
+| comparator delay at 8x (cmp_delay) | | 146.8 ns | 164.2 ns | 148.0 ns | 140.7 ns | 150.7 ns |
+| delay spread at 1x (cmp_delay) | under 10 ns | 1.89 | 3.15 | 5.46 | 1.88 | 5.89 |
+| auto-zero phase margin (az_loop) | at least 60 deg | 79.2 | 81.0 | 80.6 | 78.3 | 81.6 |
+| power-down current (pd) | within 100 nA | 0.51 | 4.80 | 55.2 | 0.51 | 68.6 |
+| ramp INL at 1x (ramp) | 0.49 mV | 0.149 to 0.203 over the five crossings | | | | |
+
+Every row of the ramp bench is met at every crossing, all 16 comparators decide, and the highest x
+with the ramp left running is 1.20 V. The column misses the code error at slow_hot, where the
+comparator's delay at 8x is 164 ns, 21 ns above tt, so the latency that centres the three signed-off
+corners leaves the code about 2.6 counts high. This is unmet and stands in `signoff/pending`.
 
 ## Not run or not met
 
 - The real-number model, its agreement with the transistors and the dynamic range.
 - The logic's self-checking bench and reset test as sign-off rows, and the stock OpenROAD flow.
-- The residual offset on the extracted comparator (missed), the design review's 5 ns corner change
-  of the comparator's delay (missed), and the pixel's and level shifters' gate stress (unmet).
+- The residual offset on the extracted comparator (missed), the code error at the slow and hot
+  crossing (missed), the design review's 5 ns corner change of the comparator's delay (missed), and
+  the pixel's and level shifters' gate stress (unmet).
 - Mismatch at ss_cold and ff_hot, and mismatch of the ramp and the bias.
 - The image lag of the soft reset, and the column with a step on vdda.
