@@ -285,3 +285,12 @@ the wider spread is not found, and the row stands in `signoff/pending`.
 **Offset bench could not measure a large negative offset.** With a 4 mV sweep and about 1.8 mV of
 hysteresis, a sample whose rising trip lies below about -2.2 mV stays high through the whole sweep.
 The sweep is 6 mV now, at the same rate.
+
+## Crossings
+
+**Code error of 2.6 counts at the slow and hot crossing.** `make crossings` ran the column at ss,
+85 C and the low supplies with the extracted comparator, and the code error read 2.53 to 2.67 counts.
+The comparator's 8x delay there is 164 ns, against 142.8 ns at tt and 152.5 ns at ss_cold, because
+the slow devices at 85 C are slow in both the preamplifier and the decision stage. The latency that
+centres tt, ss_cold and ff_hot cannot also cover it. Not mended yet: it needs a smaller delay, or one
+that changes less over the corners, and stands in `signoff/pending`.
