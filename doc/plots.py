@@ -1,7 +1,7 @@
 """Datasheet plots.
 
 Generates doc/column_tt.png from a run folder of the column bench at tt and 8x, and
-doc/ramp_inl_tt.png from a run folder of the ramp bench at tt, both on the schematic:
+doc/ramp_inl_tt.png from a run folder of the ramp bench at tt, both with the extracted comparator:
     python3 doc/plots.py --column <folder> --ramp <folder>
 """
 
@@ -20,7 +20,7 @@ from measure.ramp import pulses, residual  # noqa: E402
 
 
 def column_plot(folder, output):
-    data = wave.load(os.path.join(folder, "column.txt"), ["ramp", "column", "az", "run", "decision"])
+    data = wave.load(os.path.join(folder, "column.txt"), ["ramp", "column", "az", "run", "decision", "slope"])
     time = data["time"] * 1e6
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True, height_ratios=[3, 1])
     top.plot(time, data["column"], label="column")
@@ -34,7 +34,7 @@ def column_plot(folder, output):
     bottom.set_yticks([])
     bottom.set_xlabel("time (us)")
     bottom.legend(loc="upper left", fontsize=7, ncol=3)
-    figure.suptitle("Three conversions at 8x, typical corner, schematic")
+    figure.suptitle("Three conversions at 8x, typical corner, extracted comparator")
     figure.tight_layout()
     figure.savefig(output, dpi=90)
     print(f"plots: wrote {output}")
@@ -50,7 +50,7 @@ def ramp_plot(folder, output):
     axis.axhline(-0.49, color="grey", linestyle="--")
     axis.set_xlabel("time from 10 % of the swing (us)")
     axis.set_ylabel("deviation from best-fit line (mV)")
-    axis.set_title("Ramp at 1x over 10 to 90 % of its swing, typical corner, schematic")
+    axis.set_title("Ramp at 1x, 10 to 90 % of its swing, tt, extracted comparators")
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(output, dpi=90)

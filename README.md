@@ -26,23 +26,23 @@ SystemVerilog for sg13g2_stdcell at 100 MHz.
 
 ## Results
 
-The comparator is drawn, and every figure below comes from a simulation through `signoff sim` with
-the comparator's C-only extraction and the other blocks as schematics with estimated wire loads, one
-run per corner, with the logic running in Icarus through d_cosim where the column is simulated. The
+The comparator is drawn, and every figure below comes from CI's `signoff run signoff/dipslope.toml`
+on a clean clone (2026-12-25), with the comparator's C-only extraction and the other blocks as
+schematics with estimated wire loads, one run per corner, with the logic running in Icarus through d_cosim where the column is simulated. The
 corners are tt (27 C, 3.3 V and 1.2 V), ss_cold (-20 C, 3.0 V and 1.08 V) and ff_hot (85 C, 3.6 V and
 1.32 V).
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 | --- | --- | --- | --- | --- | --- |
-| code error, 8x, three levels | within 2 counts | -0.31 to 0.05 | 0.38 to 1.38 | -0.44 to -0.18 | column |
+| code error, 8x, three levels | within 2 counts | -0.36 to 0.00 | 0.34 to 1.35 | -0.49 to -0.23 | column |
 | decisions per conversion | exactly 1 | 1 | 1 | 1 | column |
-| column drift during convert, 8x | 0.1 count, own row | 0.006 to 0.035 | -0.001 to 0.029 | 0.019 to 0.048 | column |
-| ramp INL, 1x, 10 to 90 % | 0.49 mV | 0.178 | 0.148 | 0.213 | ramp |
-| comparator delay spread, 1x | under 10 ns | 2.33 | 1.92 | 5.29 | cmp_delay |
-| comparator noise at the column | 300 uV rms | 196 | 188 | 253 | cmp_noise |
+| column drift during convert, 8x | 0.1 count, own row | 0.006 to 0.035 | -0.001 to 0.029 | 0.012 to 0.042 | column |
+| ramp INL, 1x, 10 to 90 % | 0.49 mV | 0.174 | 0.145 | 0.204 | ramp |
+| comparator delay spread, 1x | under 10 ns | 2.34 | 1.95 | 5.33 | cmp_delay |
+| comparator noise at the column | 300 uV rms | 206 | 188 | 253 | cmp_noise |
 | residual offset, mean and 3 sigma, 30 seeds | within 3 mV | -3.86 to 2.78, missed | | | cmp_offset |
 | auto-zero loop phase margin | at least 60 deg | 79.5 | 80.1 | 80.1 | az_loop |
-| column power, ramp excluded | 90 uW | 79.1 | | | power |
+| column power, ramp excluded | 90 uW | 79.2 | | | power |
 | analog power-down current | 100 nA | 3.0 | 0.5 | 68.6 | pd |
 
 The datasheet (doc/datasheet.md) gives every figure with its run, the drawn core, the runaway and
