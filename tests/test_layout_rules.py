@@ -56,6 +56,14 @@ def run_script(*arguments):
     return subprocess.run([sys.executable, SCRIPT, *arguments], capture_output=True, text=True)
 
 
+def script_passes_then_fails(passing, failing, rule):
+    """The script passes the first layout and fails the second, naming the rule."""
+    assert run_script(passing).returncode == 0
+    result = run_script(failing)
+    assert result.returncode == 1
+    assert rule in result.stdout and "FAIL" in result.stdout
+
+
 def test_layer_map_is_the_kits():
     print("checking the layer numbers read from the kit's layer map")
     layers = rules.read_layers(rules.LAYER_FILE)
@@ -77,10 +85,7 @@ def test_latchup_both_sides_of_the_limit(tmp_path):
     outside = write(tmp_path / "outside.gds", tie(0, 0) + [("Activ", 1.5, 0, 21.2, 0.5)])
     assert latchup(inside) == pytest.approx(19.8, abs=0.1)
     assert latchup(outside) == pytest.approx(20.2, abs=0.1)
-    assert run_script(inside).returncode == 0
-    result = run_script(outside)
-    assert result.returncode == 1
-    assert "LU.b" in result.stdout and "FAIL" in result.stdout
+    script_passes_then_fails(inside, outside, "LU.b")
 
 
 def test_latchup_worst_in_both_orders(tmp_path):
@@ -121,10 +126,7 @@ def test_metal2_both_sides_of_the_limit(tmp_path):
     failing = write(tmp_path / "m2_fail.gds", [("Metal2", 0, 0, 5, 0.5), ("Metal2", 0, 0.73, 5, 0.93)])
     assert margin(passing, "Metal2") == pytest.approx(0.01, abs=1e-6)
     assert margin(failing, "Metal2") == pytest.approx(-0.01, abs=1e-6)
-    assert run_script(passing).returncode == 0
-    result = run_script(failing)
-    assert result.returncode == 1
-    assert "Metal2" in result.stdout and "FAIL" in result.stdout
+    script_passes_then_fails(passing, failing, "Metal2")
 
 
 def test_metal2_factor_of_two(tmp_path):
