@@ -205,6 +205,8 @@ through `signoff/comparator.toml`. The largest distance from N+ diffusion to a s
 
 ![Drawn comparator](comparator_layout.png)
 
+The picture is generated from the GDS by `layout/snapshot.py` (`make doc/comparator_layout.png`).
+
 ## Crossings
 
 `make crossings` runs each block's shortest bench at five crossings of the corners in
