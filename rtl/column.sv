@@ -25,7 +25,7 @@ module column #(
   logic        sync_enable_latched, capture_enable_latched;
   logic        sync_clk, capture_clk;
   logic        sync_first, sync_second;
-  logic        hit, finished;
+  logic        hit, finished, held_fast;
   logic [10:0] held;
 
   // Gate the clock to the convert phase until the capture
@@ -66,19 +66,24 @@ module column #(
   // each bit and is never shown because hit is low then.
   always_ff @(posedge capture_clk or negedge rst_n)
     if (!rst_n) begin
-      held     <= '0;
-      hit      <= 1'b0;
-      finished <= 1'b0;
+      held      <= '0;
+      held_fast <= 1'b0;
+      hit       <= 1'b0;
+      finished  <= 1'b0;
     end else begin
-      held     <= count;
-      hit      <= !first;
-      finished <= 1'b1;
+      held      <= count;
+      held_fast <= slope8x;
+      hit       <= !first;
+      finished  <= 1'b1;
     end
 
   // Form the code and flags
   // valid rises as convert falls and drops when the next convert begins. A
   // conversion cut short by pd leaves valid high with whatever was captured.
-  wire [10:0] latency = slope8x ? LATENCY_FAST : LATENCY_SLOW;
+  // The latency follows the slope captured with the count, because the bank
+  // changes slope8x at the next start and clears it in power-down while the
+  // code is still shown.
+  wire [10:0] latency = held_fast ? LATENCY_FAST : LATENCY_SLOW;
   wire [10:0] offset  = held - latency;
   wire        below   = hit && held < latency;
   wire        above   = finished && !hit || hit && !below && offset > 11'd1023;
