@@ -31,10 +31,22 @@ XMS2 iramp en ira vss sg13_hv_nmos w=2u l=0.6u       $ cut of the ramp branch
 XMM ira vbn vss vss sg13_hv_nmos w=4u l=4u           $ the same unit, 1 uA
 
 * Kick vbn towards its level when en rises, for a reference that arrives
-* early. One that arrives late finds vbn drained again, and the mirror
-* then does the work.
-XMK1 kick enb vdda vdda sg13_hv_pmos w=1u l=0.5u     $ fast rise gives the kick
+* early. One that arrives late finds vbn drained again, and the mirror then
+* does the work. The kick lasts until kd rises, about 100 ns at tt, and the
+* kick node is then tied to vbn. The capacitor is left with no charge and no
+* supply on it, because a kick node held at vdda passed some 18 % of every
+* fast vdda disturbance to vbn and with it to every sink of the bank. While
+* kd rises, XMKS conducts before XMK3 is off, which adds a short charging
+* current into vbn.
+XMK3 mid kd vdda vdda sg13_hv_pmos w=1u l=0.5u       $ supply side of the kick path, off once kd is high
+XMK1 kick enb mid vdda sg13_hv_pmos w=1u l=0.5u      $ fast rise gives the kick
+XMKS kick kd vbn vss sg13_hv_nmos w=0.5u l=0.6u      $ ties the kick node to vbn after the kick
 XMK2 kick enb vss vss sg13_hv_nmos w=0.3u l=20u       $ slow fall keeps vbn from being kicked below vss
 XCK kick vbn cap_cmim w=21u l=21u                     $ about 0.65 pF against some 3 pF of sink gates
+
+* kick timer
+XMD1 kd enb vdda vdda sg13_hv_pmos w=0.3u l=10u      $ weak pull-up sets the kick's length with XCD
+XMD2 kd enb vss vss sg13_hv_nmos w=0.3u l=0.6u       $ clears the timer at once when en falls
+XCD kd vss cap_cmim w=8u l=8u                         $ about 0.1 pF, large against XMD1's gate so kd barely dips as enb falls
 
 .ends colbias

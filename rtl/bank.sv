@@ -30,7 +30,11 @@ module bank #(
   localparam int WAKE_CYCLES = 800;
   localparam int RESET_CYCLES = 100;
   localparam int RELEASE_CYCLES = 20;
-  localparam int RELEASE_RESET_CYCLES = 10;
+  // rst falls one cycle after az. A longer gap lets the soft reset's creep,
+  // which is faster after a bright frame, count as signal. The auto-zero
+  // switches are open some 9 ns before rst starts to fall, which keeps
+  // the feedthrough in the signal.
+  localparam int RELEASE_RESET_CYCLES = 1;
   localparam int INTEGRATE_CYCLES = 200;
   localparam logic [10:0] LAST_8X = 11'(127 + LATENCY_8X);
   localparam logic [10:0] LAST_1X = 11'(1023 + LATENCY_1X);
