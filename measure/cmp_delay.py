@@ -13,7 +13,12 @@ SLOPE_WINDOWS = (("1x", 0.0, 18.5e-6), ("8x", 18.5e-6, None))
 
 
 def delay(time, ramp, column, out, az, start=None, stop=None):
-    """Time from the ramp's rise matching the column's fall to out crossing half its swing.
+    """Time from the ramp's rise matching the column's fall to out crossing half its swing."""
+    return decision_timing(time, ramp, column, out, az, start, stop)[0]
+
+
+def decision_timing(time, ramp, column, out, az, start=None, stop=None):
+    """Delay as delay() gives it, and the moment at which the rise matched the fall.
 
     Both changes are taken from the values at the moment az opened after start.
     Only the run after az opens counts, because the column dips while the
@@ -38,7 +43,7 @@ def delay(time, ramp, column, out, az, start=None, stop=None):
     decision = wave.crossing(time, out, high / 2, rising=True, after=settled)
     if decision > end:
         raise wave.MeasureError("no decision inside the window")
-    return decision - equal
+    return decision - equal, equal
 
 
 def spread(delays):
