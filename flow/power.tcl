@@ -1,22 +1,60 @@
-# Logic power at typical from recorded activity
+# Routed bank power at typical
 
-set logic_dir $::env(LOGIC_DIR)
-set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+# Load the routed bank with the flow's parasitics
+set results $::env(FLOW_RESULTS)
+set folder $::env(POWER_DIR)
+read_liberty $::env(POWER_LIBERTY)
+read_db $results/6_final.odb
+read_sdc $results/6_final.sdc
+read_spef $results/6_final.spef
+set_propagated_clock [all_clocks]
 
-read_liberty $liberty
-read_verilog $logic_dir/bank.v
-read_verilog $logic_dir/column.v
-read_verilog $logic_dir/bank16.v
-link_design bank16
+# Give every inner instance and net a plain name
+# Icarus reads an escaped dot in an SDF name as a level of hierarchy, so every
+# character other than a letter, digit or underscore becomes an underscore.
+# Port nets keep their names, and a name already taken gets a numbered suffix.
+proc plain_names {objects ports} {
+    set taken {}
+    foreach object $objects { dict set taken [$object getName] 1 }
+    foreach object [lsort -command {apply {{a b} {string compare [$a getName] [$b getName]}}} $objects] {
+        set name [$object getName]
+        if {[regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name] || [dict exists $ports $name]} continue
+        set plain [regsub -all {[^A-Za-z0-9_]} $name _]
+        set base $plain
+        set index 0
+        while {[dict exists $taken $plain]} { set plain ${base}_[incr index] }
+        dict set taken $plain 1
+        $object rename $plain
+    }
+}
 
-# Keep the clock ideal because no clock tree is built yet
-create_clock -name clk -period 10 [get_ports clk]
-set_input_transition 0.1 [all_inputs]
+set block [ord::get_db_block]
+set ports {}
+foreach bterm [$block getBTerms] { dict set ports [[$bterm getNet] getName] 1 }
+plain_names [$block getInsts] {}
+plain_names [$block getNets] $ports
 
-read_vcd -scope tb_power/dut $logic_dir/power.vcd
+if {$::env(POWER_STEP) eq "netlist"} {
+    # Write the netlist without fillers, and its delays for Icarus
+    set fillers {}
+    foreach inst [$block getInsts] {
+        set master [$inst getMaster]
+        set signal 0
+        foreach mterm [$master getMTerms] {
+            if {[$mterm getSigType] eq "SIGNAL"} { set signal 1 }
+        }
+        if {!$signal} { lappend fillers [$master getName] }
+    }
+    write_verilog -remove_cells [lsort -unique $fillers] $folder/bank16.v
+    write_sdf -divider / -include_typ -digits 4 $folder/bank16.sdf
+    puts "power: netlist and delays written"
+    exit
+}
+
+# Annotate the activity of one 1x conversion
+read_vcd -scope tb_power/dut $folder/power.vcd
 report_activity_annotation
+report_parasitic_annotation
 
 puts "power: whole bank"
 report_power -digits 6
-puts "power: by instance"
-report_power -instances [get_cells *] -digits 6

@@ -6,111 +6,84 @@ import shutil
 import subprocess
 import sys
 
-from measure.wave import MeasureError, emit, main
+from measure.wave import MeasureError, emit, main, run_dir
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 COLUMNS = 16
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
-INSTANCE_LINE = re.compile(rf"^\s*({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+(\S+)\s*$")
-TOTAL_LINE = re.compile(rf"^Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+")
-BANK_PORTS = "clk, rst_n, start, pd, slope8x, decision, rst_in, sel_in, az, ramp_run, en, " \
-             "slope8x_out, count, convert, code, valid, overflow, underflow"
-
-
-def write_bank16(path):
-    """Write the structural top that joins one bank and 16 columns."""
-    lines = [
-        "// Bank of 16 columns, written by measure/logic_power.py",
-        f"module bank16({BANK_PORTS});",
-        "  input clk, rst_n, start, pd, slope8x;",
-        f"  input [{COLUMNS - 1}:0] decision;",
-        "  output rst_in, sel_in, az, ramp_run, en, slope8x_out, convert;",
-        "  output [10:0] count;",
-        f"  output [{10 * COLUMNS - 1}:0] code;",
-        f"  output [{COLUMNS - 1}:0] valid, overflow, underflow;",
-        "  bank bank (.clk(clk), .rst_n(rst_n), .start(start), .pd(pd), .slope8x(slope8x),"
-        " .rst_in(rst_in), .sel_in(sel_in), .az(az), .ramp_run(ramp_run), .en(en),"
-        " .slope8x_out(slope8x_out), .count(count), .convert(convert));",
-    ]
-    for index in range(COLUMNS):
-        lines.append(
-            f"  column column{index} (.clk(clk), .rst_n(rst_n), .decision(decision[{index}]),"
-            f" .count(count), .convert(convert), .slope8x(slope8x_out),"
-            f" .code(code[{10 * index + 9}:{10 * index}]), .valid(valid[{index}]),"
-            f" .overflow(overflow[{index}]), .underflow(underflow[{index}]));")
-    lines.append("endmodule")
-    with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+GROUP_LINE = re.compile(rf"^(Sequential|Combinational|Clock|Macro|Pad|Total)\s+({NUMBER})\s+({NUMBER})\s+"
+                        rf"({NUMBER})\s+({NUMBER})\s+{NUMBER}%\s*$")
+GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad")
+SDF_LOADER = """// Delays of the routed bank, written by measure/logic_power.py
+module sdf_load;
+  initial $sdf_annotate("{sdf}", tb_power.dut);
+endmodule
+"""
 
 
 def section(text, title):
     """Lines after a 'power: title' marker, up to the next marker."""
     lines = text.splitlines()
     marker = f"power: {title}"
-    if marker not in (line.strip() for line in lines):
+    stripped = [line.strip() for line in lines]
+    if marker not in stripped:
         raise MeasureError(f"report has no '{marker}' section")
-    start = [line.strip() for line in lines].index(marker) + 1
     body = []
-    for line in lines[start:]:
+    for line in lines[stripped.index(marker) + 1:]:
         if line.startswith("power: "):
             break
         body.append(line)
     return body
 
 
+def count(text, pattern, what):
+    """The one number that a pattern with one group finds in the report."""
+    found = re.findall(pattern, text, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"report has {len(found)} lines of {what}, expected one")
+    return int(found[0])
+
+
 def parse_report(text):
-    """Total and per-instance power in watts from the output of flow/power.tcl."""
-    unannotated = re.search(r"^unannotated\s+(\d+)\s*$", text, re.MULTILINE)
-    if not unannotated:
-        raise MeasureError("report has no activity annotation count")
-    if int(unannotated.group(1)) != 0:
-        raise MeasureError(f"{unannotated.group(1)} pins have no recorded activity")
+    """Power of each group and the total in watts, from the output of flow/power.tcl."""
+    if count(text, r"^unannotated\s+(\d+)\s*$", "activity annotation") != 0:
+        raise MeasureError("pins without recorded activity")
+    if count(text, r"^Found (\d+) unannotated drivers\.\s*$", "parasitic annotation") != 0:
+        raise MeasureError("drivers without parasitics")
+    if count(text, r"^Found (\d+) partially unannotated drivers\.\s*$", "partial annotation") != 0:
+        raise MeasureError("drivers with partial parasitics")
 
-    totals = [TOTAL_LINE.match(line) for line in section(text, "whole bank")]
-    totals = [match for match in totals if match]
-    if len(totals) != 1:
-        raise MeasureError(f"expected one Total line, found {len(totals)}")
-    total = float(totals[0].group(4))
-
-    instances = {}
-    for line in section(text, "by instance"):
-        if not line.strip() or line.strip().startswith(("Internal", "Power", "---")):
+    groups = {}
+    for line in section(text, "whole bank"):
+        if not line.strip() or line.startswith(("Group", "---")) or re.match(r"^\s+(Power|[\d.]+%)", line):
             continue
-        match = INSTANCE_LINE.match(line)
+        match = GROUP_LINE.match(line)
         if not match:
-            raise MeasureError(f"unparsed instance line: {line.strip()[:60]}")
-        name = match.group(5)
-        if name in instances:
-            raise MeasureError(f"instance {name} listed twice")
-        parts = [float(match.group(group)) for group in range(1, 5)]
+            raise MeasureError(f"unparsed line: {line.strip()[:60]}")
+        name = match.group(1)
+        if name in groups:
+            raise MeasureError(f"{name} listed twice")
+        parts = [float(match.group(index)) for index in range(2, 6)]
         if abs(sum(parts[:3]) - parts[3]) > 1e-3 * max(parts[3], 1e-12):
             raise MeasureError(f"{name}: parts do not add up to its total")
-        instances[name] = parts[3]
+        groups[name] = parts[3]
 
-    expected = {"bank"} | {f"column{index}" for index in range(COLUMNS)}
-    if set(instances) != expected:
-        missing = sorted(expected - set(instances))
-        extra = sorted(set(instances) - expected)
-        raise MeasureError(f"instances differ, missing {missing}, unexpected {extra}")
-
-    # The top holds no cells, so its instances must account for the whole
-    if abs(sum(instances.values()) - total) > 0.01 * total:
-        raise MeasureError("instance powers do not add up to the total")
-    return {"total": total, "instances": instances}
+    missing = [name for name in GROUPS + ("Total",) if name not in groups]
+    if missing:
+        raise MeasureError(f"report lacks {', '.join(missing)}")
+    total = groups.pop("Total")
+    if total <= 0 or abs(sum(groups.values()) - total) > 1e-3 * total:
+        raise MeasureError("groups do not add up to the total")
+    return {"total": total, "groups": groups}
 
 
 def shares(report):
-    """Bank, mean column and the column's share, in microwatts."""
-    instances = report["instances"]
-    columns = [instances[f"column{index}"] * 1e6 for index in range(COLUMNS)]
-    bank = instances["bank"] * 1e6
-    column = sum(columns) / COLUMNS
+    """Whole bank, its clock network and one column's share, in microwatts."""
+    total = report["total"] * 1e6
     return {
-        "bank_uw": bank,
-        "column_uw": column,
-        "column_min_uw": min(columns),
-        "column_max_uw": max(columns),
-        "share_uw": column + bank / COLUMNS,
+        "total_uw": total,
+        "clock_uw": report["groups"]["Clock"] * 1e6,
+        "share_uw": total / COLUMNS,
     }
 
 
@@ -123,56 +96,93 @@ def latency_1x():
     return int(match.group(1))
 
 
-def run(command, what, env=None):
+def run(command, what, env=None, log=None):
+    """Run one step; its output goes to the log, and a failure ends the bench."""
     print(f"logic power: {what}", flush=True)
     result = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True)
+    if log:
+        with open(log, "w") as handle:
+            handle.write(result.stdout + result.stderr)
     if result.returncode != 0:
         tail = (result.stdout + result.stderr).strip().splitlines()[-5:]
         raise MeasureError(f"{what} failed: " + " | ".join(tail))
     return result.stdout
 
 
-def logic_uw(build_dir):
-    """Logic power share of one column at tt over a 1x conversion, ideal clock."""
-    for tool in ("iverilog", "vvp", "sta"):
+def plain_sdf(path):
+    """Drop the header lines that Icarus can't read (supply, process and temperature)."""
+    with open(path) as handle:
+        lines = handle.readlines()
+    kept = [line for line in lines if not re.match(r"^\s*\((VOLTAGE|PROCESS|TEMPERATURE)\s", line)]
+    with open(path, "w") as handle:
+        handle.writelines(kept)
+
+
+def routed_power(results, power):
+    """Power of the routed bank in the flow's results at tt over a 1x conversion."""
+    for tool in ("openroad", "iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise MeasureError(f"{tool} not found")
     pdk = os.environ.get("PDK_ROOT")
     if not pdk:
         raise MeasureError("PDK_ROOT is not set")
-    models = os.path.join(pdk, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "verilog")
-    logic = os.path.abspath(os.path.join(build_dir, "logic"))
-    for name in ("bank.v", "column.v"):
-        if not os.path.isfile(os.path.join(logic, name)):
-            raise MeasureError(f"{logic}/{name} missing, run flow/synth.tcl first")
+    for name in ("6_final.odb", "6_final.sdc", "6_final.spef"):
+        if not os.path.isfile(os.path.join(results, name)):
+            raise MeasureError(f"{results}/{name} missing")
+    cells = os.path.join(pdk, "ihp-sg13g2", "libs.ref", "sg13g2_stdcell")
+    os.makedirs(power, exist_ok=True)
 
-    write_bank16(os.path.join(logic, "bank16.v"))
-    simulation = os.path.join(logic, "power.vvp")
-    vcd = os.path.join(logic, "power.vcd")
-    run(["iverilog", "-g2012", "-P", f"tb_power.LATENCY={latency_1x()}", "-o", simulation,
-         "-s", "tb_power", "tb/tb_power.sv", os.path.join(logic, "bank16.v"),
-         os.path.join(logic, "bank.v"), os.path.join(logic, "column.v"),
-         os.path.join(models, "sg13g2_stdcell.v"), os.path.join(models, "sg13g2_udp.v")],
-        "compile the netlist testbench")
-    output = run(["vvp", "-n", simulation, f"+vcd={vcd}"], "simulate one 1x conversion")
+    # Write the netlist and its delays at typical
+    env = dict(os.environ, FLOW_RESULTS=results, POWER_DIR=power,
+               POWER_LIBERTY=os.path.join(cells, "lib", "sg13g2_stdcell_typ_1p20V_25C.lib"))
+    command = ["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit", "flow/power.tcl"]
+    run(command, "routed netlist and SDF", dict(env, POWER_STEP="netlist"),
+        os.path.join(power, "netlist.log"))
+    sdf = os.path.join(power, "bank16.sdf")
+    plain_sdf(sdf)
+    loader = os.path.join(power, "sdf_load.v")
+    with open(loader, "w") as handle:
+        handle.write(SDF_LOADER.format(sdf=sdf))
+
+    # Simulate one 1x conversion with the routed delays
+    simulation = os.path.join(power, "power.vvp")
+    models = os.path.join(cells, "verilog")
+    run(["iverilog", "-g2012", "-gspecify", "-ginterconnect", "-P", f"tb_power.LATENCY={latency_1x()}",
+         "-o", simulation, "-s", "tb_power", "-s", "sdf_load", "tb/tb_power.sv", loader,
+         os.path.join(power, "bank16.v"), os.path.join(models, "sg13g2_stdcell.v"),
+         os.path.join(models, "sg13g2_udp.v")], "compile the routed netlist", log=os.path.join(power, "compile.log"))
+    output = run(["vvp", "-n", simulation, f"+vcd={os.path.join(power, 'power.vcd')}"],
+                 "simulate one 1x conversion", log=os.path.join(power, "simulation.log"))
+    if "SDF ERROR" in output:
+        raise MeasureError("Icarus did not read every delay, see simulation.log")
     if "codes correct" not in output:
         raise MeasureError("netlist testbench did not confirm its codes")
 
-    env = dict(os.environ, LOGIC_DIR=logic)
-    report = run(["sta", "-no_init", "-no_splash", "-exit", "flow/power.tcl"], "report_power in OpenSTA", env)
-    with open(os.path.join(logic, "power.txt"), "w") as handle:
+    # Report power with the recorded activity
+    report = run(command, "report_power in OpenROAD", dict(env, POWER_STEP="report"))
+    with open(os.path.join(power, "power.txt"), "w") as handle:
         handle.write(report)
     return shares(parse_report(report))
 
 
+def logic_uw(folder):
+    """Logic power at tt over a 1x conversion, from the stock flow's routed bank run in the folder."""
+    if shutil.which("make") is None:
+        raise MeasureError("make not found")
+    flow = os.path.join(os.path.abspath(folder), "flow")
+    power = os.path.join(os.path.abspath(folder), "logic")
+    os.makedirs(power, exist_ok=True)
+    run([sys.executable, os.path.join(ROOT, "flow", "run.py"), flow], "stock flow",
+        log=os.path.join(power, "flow_run.log"))
+    return routed_power(os.path.join(flow, "results", "ihp-sg13g2", "bank16", "base"), power)
+
+
 def measure():
-    build_dir = sys.argv[1] if len(sys.argv) > 1 else os.path.join(ROOT, "build")
-    result = logic_uw(build_dir)
-    print("logic power: tt, ideal clock, the clock tree is not counted yet")
-    emit("bank_uw", result["bank_uw"])
-    emit("column_uw", result["column_uw"])
-    emit("column_min_uw", result["column_min_uw"])
-    emit("column_max_uw", result["column_max_uw"])
+    result = logic_uw(run_dir())
+    print("logic power: tt, routed bank of the stock flow with its clock tree and the flow's extracted"
+          " parasitics, activity of one 1x conversion simulated with the routed delays")
+    emit("total_uw", result["total_uw"])
+    emit("clock_uw", result["clock_uw"])
     emit("logic_uw", result["share_uw"])
 
 

@@ -92,21 +92,30 @@ def measure():
     if shutil.which("ngspice") is None:
         raise wave.MeasureError("ngspice not found")
 
+    # Run the column on transistors while the flow builds the bank's logic
     print("power: simulating one 1x conversion of the column", flush=True)
     deck = os.path.join(folder, "power.sp")
     with open(deck, "w") as handle:
         handle.write(deck_text(header, netlist))
-    result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "power.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or "Error" in result.stdout + result.stderr:
+    with open(os.path.join(folder, "power.log"), "w") as log:
+        simulation = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        try:
+            logic = logic_uw(folder)["share_uw"]
+        except BaseException:
+            simulation.kill()
+            raise
+        finally:
+            status = simulation.wait()
+    with open(os.path.join(folder, "power.log")) as handle:
+        text = handle.read()
+    if status != 0 or "Error" in text:
         raise wave.MeasureError("ngspice failed, see power.log")
 
     table = wave.load(os.path.join(folder, "power.txt"), ["az", "valid", "vdda", "vddc", "vdd"])
     powers = average_power(table, {"vdda": vdda, "vddc": vdd, "vdd": vdd}, conversion_window(table))
     analog = sum(powers.values())
-    print("power: analog from the transistors, ramp excluded; logic from OpenSTA, clock tree not counted yet")
-    logic = logic_uw(os.path.join(ROOT, "build"))["share_uw"]
+    print("power: analog from the transistors, ramp excluded; logic from the stock flow's routed bank"
+          " with its clock tree and parasitics, a sixteenth of it for one column")
     wave.emit("analog_uw", analog)
     wave.emit("vdda_uw", powers["vdda"])
     wave.emit("core_uw", powers["vddc"] + powers["vdd"])

@@ -1,8 +1,6 @@
-"""Tests of the logic power measurement"""
+"""Logic power measurement"""
 
 import os
-import shutil
-import subprocess
 
 import pytest
 
@@ -23,46 +21,51 @@ def replace_once(text, old, new):
 
 
 def test_known_report():
-    print("logic power: captured report")
+    print("logic power: captured report of the routed bank")
     result = logic_power.shares(logic_power.parse_report(captured()))
-    assert result["bank_uw"] == pytest.approx(94.50016, rel=1e-5)
-    assert result["column_min_uw"] == pytest.approx(7.884360, rel=1e-5)
-    assert result["column_max_uw"] == pytest.approx(18.22741, rel=1e-5)
-    assert result["share_uw"] == pytest.approx(18.8377, rel=1e-4)
-    assert result["share_uw"] == pytest.approx(result["column_uw"] + result["bank_uw"] / 16)
+    assert result["total_uw"] == pytest.approx(398.2635, rel=1e-6)
+    assert result["clock_uw"] == pytest.approx(96.72678, rel=1e-6)
+    assert result["share_uw"] == pytest.approx(24.89147, rel=1e-6)
 
 
-def test_doubled_column_fails():
-    print("logic power: one column doubled")
-    text = replace_once(captured(), " 1.822741e-05 column15", " 3.645482e-05 column15")
-    with pytest.raises(MeasureError):
+def test_share_is_a_sixteenth():
+    print("logic power: one column's share of the whole bank")
+    report = logic_power.parse_report(captured())
+    report["total"] *= 2
+    assert logic_power.shares(report)["share_uw"] == pytest.approx(2 * 24.89147, rel=1e-6)
+
+
+def test_doubled_group_fails():
+    print("logic power: clock network doubled")
+    text = replace_once(captured(), "9.672678e-05  24.3%", "1.934536e-04  24.3%")
+    with pytest.raises(MeasureError, match="add up"):
         logic_power.parse_report(text)
 
 
 def test_doubled_total_fails():
     print("logic power: total doubled")
-    text = replace_once(captured(), "3.014032e-04 100.0%", "6.028064e-04 100.0%")
-    with pytest.raises(MeasureError):
+    text = replace_once(captured(), "3.982635e-04 100.0%", "7.965270e-04 100.0%")
+    with pytest.raises(MeasureError, match="add up"):
         logic_power.parse_report(text)
 
 
-def test_missing_column_fails():
-    print("logic power: column missing")
-    lines = [line for line in captured().splitlines() if not line.endswith(" column7")]
-    with pytest.raises(MeasureError, match="missing"):
+def test_missing_group_fails():
+    print("logic power: clock group missing")
+    lines = [line for line in captured().splitlines() if not line.startswith("Clock")]
+    with pytest.raises(MeasureError, match="Clock"):
         logic_power.parse_report("\n".join(lines))
 
 
 def test_missing_section_fails():
-    print("logic power: instance section missing")
-    text = captured().split("power: by instance")[0]
-    with pytest.raises(MeasureError, match="by instance"):
+    print("logic power: whole-bank section missing")
+    text = captured().split("power: whole bank")[0]
+    with pytest.raises(MeasureError, match="whole bank"):
         logic_power.parse_report(text)
 
 
 def test_garbled_line_fails():
     print("logic power: garbled number")
-    text = replace_once(captured(), " 1.822741e-05 column15", " 1.82x741e-05 column15")
+    text = replace_once(captured(), "2.652958e-05", "2.6529x8e-05")
     with pytest.raises(MeasureError, match="unparsed"):
         logic_power.parse_report(text)
 
@@ -70,7 +73,21 @@ def test_garbled_line_fails():
 def test_unannotated_pins_fail():
     print("logic power: pins without activity")
     text = replace_once(captured(), "unannotated     0", "unannotated     12")
-    with pytest.raises(MeasureError, match="no recorded activity"):
+    with pytest.raises(MeasureError, match="activity"):
+        logic_power.parse_report(text)
+
+
+def test_unannotated_drivers_fail():
+    print("logic power: drivers without parasitics")
+    text = replace_once(captured(), "Found 0 unannotated drivers.", "Found 3 unannotated drivers.")
+    with pytest.raises(MeasureError, match="parasitics"):
+        logic_power.parse_report(text)
+
+
+def test_missing_annotation_fails():
+    print("logic power: parasitic annotation not reported")
+    text = replace_once(captured(), "Found 0 unannotated drivers.\n", "")
+    with pytest.raises(MeasureError, match="parasitic annotation"):
         logic_power.parse_report(text)
 
 
@@ -80,20 +97,22 @@ def test_empty_report_fails():
         logic_power.parse_report("")
 
 
-def test_missing_netlist_fails(tmp_path):
-    print("logic power: no netlist")
-    with pytest.raises(MeasureError):
-        logic_power.logic_uw(str(tmp_path))
+def test_sdf_header_dropped(tmp_path):
+    print("logic power: SDF header lines that Icarus can't read")
+    sdf = tmp_path / "bank16.sdf"
+    sdf.write_text(' (DIVIDER /)\n (VOLTAGE 1.200::1.200)\n (PROCESS "1.000::1.000")\n'
+                   ' (TEMPERATURE 25.000::25.000)\n (TIMESCALE 1ns)\n')
+    logic_power.plain_sdf(str(sdf))
+    assert sdf.read_text() == " (DIVIDER /)\n (TIMESCALE 1ns)\n"
 
 
-def test_flow_runs(tmp_path):
-    print("logic power: synthesis, netlist simulation and OpenSTA")
-    for tool in ("yosys", "iverilog", "vvp", "sta"):
-        assert shutil.which(tool), f"{tool} not found"
-    logic = tmp_path / "logic"
-    env = dict(os.environ, LOGIC_DIR=str(logic), TMPDIR="/tmp")
-    subprocess.run(["yosys", "-q", "-c", "flow/synth.tcl"], cwd=logic_power.ROOT, env=env,
-                   check=True)
-    result = logic_power.logic_uw(str(tmp_path))
-    assert 1.0 < result["share_uw"] < 200.0
-    assert result["column_min_uw"] < result["column_uw"] < result["column_max_uw"]
+def test_missing_results_fail(tmp_path):
+    print("logic power: no routed bank")
+    with pytest.raises(MeasureError, match="missing"):
+        logic_power.routed_power(str(tmp_path), str(tmp_path / "logic"))
+
+
+def test_bench_without_tools_fails(run_failing):
+    print("logic power: the bench without its tools fails")
+    result = run_failing("logic_power", PDK_ROOT="/nonexistent")
+    assert "not found" in result.stderr
