@@ -3,9 +3,10 @@
 CONFIG := signoff/dipslope.toml
 JOBS_CONFIG := benches/jobs.toml
 SLOPE ?= 1x
-BENCHES := column ramp cmp_delay cmp_noise cmp_offset az_loop pd power az_settling runaway_clock runaway_vdd
+BENCHES := column ramp cmp_delay cmp_noise cmp_offset az_loop pd power az_settling runaway_clock runaway_vdd model
 CORNERS := ss_cold ff_hot
 RTL := rtl/bank.sv rtl/column.sv rtl/cosim.sv
+MODEL := model/pixel.sv model/ramp.sv model/comparator.sv model/channel.sv
 
 ifeq ($(SLOPE),8x)
 TYP_BENCH := column
@@ -17,11 +18,13 @@ endif
 
 JOBS ?= 2
 MC_SAMPLES ?= 200
+MODEL_HITS ?= 64
+MODEL_JOBS ?= 3
 CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS ?= slow_cold,slow_hot,fast_hot_low,slow_cold_bcs,fast_hot_wcs
 CROSSING_BENCHES ?= ramp cmp_delay az_loop pd column
 
-.PHONY: all rtl synth logic typ corners steps levels mc crossings layout model test signoff clean
+.PHONY: all rtl synth logic flow typ corners steps levels lag supply mc crossings layout model test signoff clean
 
 all: rtl synth
 
@@ -38,13 +41,17 @@ build/logic/bank.v: $(RTL) flow/synth.tcl
 	mkdir -p build/logic
 	TMPDIR=/tmp yosys -q -c flow/synth.tcl > build/logic/synth.log
 
+# the kit's stock OpenROAD flow on the bank; report in build/flow/flow_report.txt
+flow:
+	python3 flow/run.py build/flow
+
 # logic testbench in Icarus
 logic: build/rtl/tb_logic.vvp
 	vvp -n build/rtl/tb_logic.vvp
 
-build/rtl/tb_logic.vvp: $(RTL) tb/tb_logic.sv
+build/rtl/tb_logic.vvp: $(RTL) $(MODEL) tb/logic_parameters.sv tb/tb_logic.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -s tb_logic -o $@ tb/tb_logic.sv rtl/bank.sv rtl/column.sv
+	iverilog -g2012 -s tb_logic -o $@ tb/logic_parameters.sv $(MODEL) rtl/bank.sv rtl/column.sv tb/tb_logic.sv
 
 # user jobs
 typ: rtl
@@ -67,6 +74,13 @@ steps: rtl
 # eight levels across the range at 8x, each corner
 levels: rtl
 	signoff sim $(JOBS_CONFIG) levels --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/levels
+
+# image lag at the three corners, and the column with and without a vdda step
+lag: rtl
+	signoff sim $(JOBS_CONFIG) image_lag --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/lag
+
+supply: rtl
+	signoff sim $(JOBS_CONFIG) vdda_step --corner tt --at vdda_step=0,10m -j $(JOBS) --out build/vdda_step
 
 # a missed row still gets its summary, and the target fails after it
 mc:
@@ -93,8 +107,12 @@ layout:
 doc/comparator_layout.png: build/layout/comparator.gds layout/snapshot.py
 	klayout -zz -r layout/snapshot.py
 
-model:
-	@echo "make model: the real-number model is not built yet (see signoff/pending)"; exit 1
+# model at each corner with a long histogram, then its plots
+model: rtl
+	@status=0; \
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --at hits=$(MODEL_HITS) -j $(MODEL_JOBS) --out build/model || status=1; \
+	python3 doc/model_summary.py build/model || status=1; \
+	exit $$status
 
 # measurement tests
 test: all logic

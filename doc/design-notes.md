@@ -63,6 +63,11 @@ error at ss_cold stays within 1.70 counts over eight levels.
 now clock-gated, which brought the bank to 94.5 uW. Most of what is left is the free-running 11-bit
 counter and the count bus into 16 columns.
 
+**Code shown with the wrong latency while valid was high.** The column took L from the bank's
+slope8x output when forming the code, but the bank loads a new slope at the next start and clears it
+in power-down, both while the last code is still shown. The logic bench caught it as 44 failures
+(an 8x code read with the 1x latency, 14 counts off). The column now captures the slope with the count.
+
 ## Comparator
 
 **Low loop gain on a one-sided break.** Breaking only x's auto-zero loop, with y's still closed, gave a
@@ -294,3 +299,30 @@ The comparator's 8x delay there is 164 ns, against 142.8 ns at tt and 152.5 ns a
 the slow devices at 85 C are slow in both the preamplifier and the decision stage. The latency that
 centres tt, ss_cold and ff_hot cannot also cover it. Not mended yet: it needs a smaller delay, or one
 that changes less over the corners, and stands in `signoff/pending`.
+
+## Model
+
+**Reset level after a dark frame 11 mV off.** The first pixel law started the soft reset from the
+level that the last frame left. The model bench's pixel run showed pd 11 mV higher after a dark frame
+than the law gave, while the law held after a bright one. rst's rise couples the same 31.7 mV step
+onto pd that its fall takes off, which matters only when pd starts near its reset level. The law
+now adds the step before it starts, and both short resets then agree within 0.3 mV (`model` at tt).
+
+**Dark codes underflowed on the model.** The comparator model tripped on the soft reset's creep in the
+100 ns between az opening and rst falling, and skipped the column's drop at rst's fall because it
+came at the same moment as the last update, so out stayed high into convert. The model now evaluates
+every change, and takes a step within one moment as a steep edge.
+
+**Model codes up to one count high.** Two small terms were missing. The follower's gain fitted while
+pd swept under the photocurrent read 0.3 % high because the column lags pd by about 40 ns, so the
+gain is now fitted from settled levels between three charge steps. The column also rises by about
+2 mV at 8x while the ramp runs, coupled through C2 and C1 into the follower's output resistance. A
+first estimate with ideal capacitors read 1.4 mV, and the pixel run now loads the column with the
+extracted comparator itself, which reads 2.0 mV.
+
+**The model bench stopped on a ramp that stops early.** With the ramp's stop device planted on vss,
+the ramp stopped near 0.4 V at ff_hot and the model's ramp fit found no 95 % point, so the bench
+failed instead of giving a figure. The ramp law now fits up to 90 % of what the ramp reaches and
+stops the model's ramp there, and the histogram counts a code never hit as a DNL of -1. The fault
+then reads an INL of 121 LSB with 427 missing codes.
+
