@@ -107,10 +107,10 @@ layout:
 doc/comparator_layout.png: build/layout/comparator.gds layout/snapshot.py
 	klayout -zz -r layout/snapshot.py
 
-# model at each corner with a long histogram, then its plots
+# model at each corner with a long histogram and the column on transistors beside it, then its plots
 model: rtl
 	@status=0; \
-	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --at hits=$(MODEL_HITS) -j $(MODEL_JOBS) --out build/model || status=1; \
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --at hits=$(MODEL_HITS) --at compare=1 -j $(MODEL_JOBS) --out build/model || status=1; \
 	python3 doc/model_summary.py build/model || status=1; \
 	exit $$status
 

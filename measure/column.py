@@ -168,12 +168,18 @@ def worst_gate(table, devices):
     return max(gate for gate, _ in stress(table, devices).values())
 
 
-def measure():
-    folder = wave.run_dir()
+def load_conversions(folder):
+    """The column deck's waveform and code tables."""
     data = wave.load(os.path.join(folder, "column.txt"), ["ramp", "column", "az", "run", "decision", "slope"])
     code_names = [f"code{index}" for index in range(CODE_BITS)] + ["overflow", "underflow", "valid"]
     codes = wave.load(os.path.join(folder, "code.txt"), code_names)
     codes["high"] = max(float(np.max(codes["valid"])), 1e-3)
+    return data, codes
+
+
+def measure():
+    folder = wave.run_dir()
+    data, codes = load_conversions(folder)
     nodes = wave.load(os.path.join(folder, "stress.txt"), ["vdda", "rst", "sel", "pd", "follow", "col_pixel"])
     nodes["vss"] = np.zeros_like(nodes["time"])
     comparator = wave.load(os.path.join(folder, "comparator.txt"), COMPARATOR_NODES)

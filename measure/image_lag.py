@@ -72,10 +72,7 @@ def lag(results):
 
 def measure():
     folder = wave.run_dir()
-    data = wave.load(os.path.join(folder, "column.txt"), ["ramp", "column", "az", "run", "decision", "slope"])
-    code_names = [f"code{index}" for index in range(column.CODE_BITS)] + ["overflow", "underflow", "valid"]
-    codes = wave.load(os.path.join(folder, "code.txt"), code_names)
-    codes["high"] = max(float(np.max(codes["valid"])), 1e-3)
+    data, codes = column.load_conversions(folder)
     release = wave.load(os.path.join(folder, "release.txt"), ["vddc", "vdda", "rst", "pd", "azp", "azb"])
     if not np.array_equal(release["time"], data["time"]):
         raise wave.MeasureError("release and column tables have different time steps")

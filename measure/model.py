@@ -18,7 +18,7 @@ CODES = 1024
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
 
-# corners where the column runs on transistors beside the model
+# corners where the column runs on transistors beside the model; a run with compare=1 adds the others
 COMPARED_CORNERS = ("tt",)
 
 # histogram hits a code in CI, and dark conversions of the whole bank for the noise
@@ -541,7 +541,8 @@ def measure():
     # The column on transistors takes about 7 minutes, so it runs only at the
     # corners where the model is compared with it.
     corner = os.environ.get("SIGNOFF_CORNER", "")
-    column = Run("column", "benches/column.sp", folder, setting) if corner in COMPARED_CORNERS else None
+    compared = corner in COMPARED_CORNERS or float(os.environ.get("SIGNOFF_COMPARE", "0")) > 0
+    column = Run("column", "benches/column.sp", folder, setting) if compared else None
     delay_run = Run("cmp_delay", "benches/cmp_delay.sp", folder, setting)
     try:
         model_and_blocks(folder, column, delay_run, setting, kelvin, hits)

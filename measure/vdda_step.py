@@ -63,10 +63,7 @@ def step_figures(data, bias, codes):
 
 def measure():
     folder = wave.run_dir()
-    data = wave.load(os.path.join(folder, "column.txt"), ["ramp", "column", "az", "run", "decision", "slope"])
-    code_names = [f"code{index}" for index in range(column.CODE_BITS)] + ["overflow", "underflow", "valid"]
-    codes = wave.load(os.path.join(folder, "code.txt"), code_names)
-    codes["high"] = max(float(np.max(codes["valid"])), 1e-3)
+    data, codes = column.load_conversions(folder)
     bias = wave.load(os.path.join(folder, "bias.txt"), ["vdda", "vbn", "mark"])
     if not np.array_equal(bias["time"], data["time"]):
         raise wave.MeasureError("bias and column tables have different time steps")
