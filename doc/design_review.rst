@@ -39,7 +39,9 @@ Plan review
      - serious
      - One counter and sequencer per bank of 16 columns. Each column keeps a synchroniser clocked only
        during convert and a capture register.
-     - ``power`` bench prints ``logic_uw`` apart from ``analog_uw``.
+     - ``power`` bench prints ``logic_uw`` apart from ``analog_uw``, from OpenROAD's power report on
+       the stock flow's routed bank with its clock tree and parasitics and the activity of a 16-column
+       1x conversion.
    * - R4
      - A photocurrent that kept flowing during convert moved the column while the ramp rose, and bright
        levels never decided.
@@ -99,8 +101,11 @@ Plan review
      - moderate
      - The counter and count bus are 11 bits, run L counts past the last code, and the code saturates
        at 0 and 1023 with flags.
-     - ``tb/tb_logic.sv`` covers crossings at the first and last counts in Icarus, run by ``make test``.
-       As a sign-off row it comes with the logic's bench, and stands in ``signoff/pending``.
+     - ``logic`` bench (row ``logic_bench``): ``tb/tb_logic.sv`` around the model places decisions at
+       counts 0 to L+1 and in the last L counts of the convert at both slopes, and checks codes 0, 1,
+       1022 and 1023 at 1x, 0, 1, 126 and 127 at 8x, and both flags. The planted fault
+       ``short_convert_8x`` (the 8x convert ending at the last code) makes it fail. The model's
+       histogram at 1x (``make model``) shows no missing top code.
    * - R13
      - Kickback from the bank's comparators onto the shared ramp.
      - noted
@@ -136,14 +141,24 @@ Later cases
      - A 10-bit counter wraps before the last codes are captured at 1x.
      - serious
      - The counter, count bus and capture register are 11 bits.
-     - ``tb/tb_logic.sv`` checks codes at 1x with both flags in Icarus. As a sign-off row it comes with
-       the logic's bench, and stands in ``signoff/pending``.
+     - ``logic`` bench (row ``logic_bench``) checks codes up to 1023 at 1x with both flags, with the
+       count bus checked at every falling edge.
    * - L4
      - With the clock stopped, pd does not reach the analog blocks.
      - serious
      - pd and rst_n force en, ramp_run, rst, sel and az low after the registers.
-     - ``tb/tb_logic.sv`` raises pd with the clock stopped mid-convert. As a sign-off row it comes with
-       the logic's bench, and stands in ``signoff/pending``.
+     - ``logic`` bench (row ``logic_bench``) stops the clock at count 60 of an 8x convert, raises pd,
+       and checks that en, ramp_run, az, rst_in, sel_in and convert fall at once and that the next
+       conversion starts cleanly with its wake. ``logic_reset`` counts unknown outputs after reset on
+       the RTL and the gate-level netlist.
+   * - L5
+     - The column formed its code with the latency of the bank's current slope, which the bank changes
+       at the next start and clears in power-down while the last code is still shown, so an 8x code
+       could read 14 counts off with valid high.
+     - serious
+     - The column captures the slope with the count and takes the latency from it.
+     - ``logic`` bench checks that every column's outputs hold from the end of a conversion to the
+       next convert, across a change of slope, pd in convert and reset in convert.
 
 Review of the schematic column
 ------------------------------
@@ -163,7 +178,7 @@ Review of the schematic column
      - serious
      - Decision stage on a 2:1 copy of the diode current with 2.4/8 um devices and a 6 % latch excess,
        a 2 uA post-amplifier, a tail of 4/4 um units and bleeders biased from a replica of the tail.
-       L re-centred at 12 cycles (8x) and 23 (1x), both on the rising edge.
+       L re-centred on the extracted delays at 16 cycles (8x) and 30 (1x), both on the falling edge.
      - ``cmp_delay`` prints ``delay_1x_ns``, ``delay_8x_ns`` and ``spread_ns`` at every corner.
        ``make levels`` converts eight levels at 8x at each corner and ``make steps`` steps the middle
        level at tt. The corner change of the 8x delay is recorded in the datasheet, and where it misses
@@ -206,13 +221,18 @@ Review of the schematic column
    * - S7
      - The soft reset still creeps when az opens, so the dark level moves with the previous frame.
      - moderate
-     - Not changed yet.
-     - Open in ``signoff/pending`` (``image_lag``).
+     - rst falls one cycle after az, 9.2 to 9.6 ns after the auto-zero switches are open, so the
+       reset feedthrough stays in the signal. The lag at 8x fell from 2.09 mV to 0.66 mV at tt.
+     - ``image_lag`` bench (``make lag``): a dark conversion after a bright one and after a dark one,
+       at tt, ss_cold and ff_hot, recorded in the datasheet. The model's pixel law reproduces the
+       reset level after both frames within 0.3 mV.
    * - S8
      - colbias's kick node couples vdda into vbn.
      - moderate
-     - Not changed yet. The kick is still on vdda.
-     - Open in ``signoff/pending`` (``vdda_step``).
+     - The kick is a pulse of about 100 ns, after which its node is tied to vbn, so the capacitor
+       holds no supply. vbn moves 0.054 mV under a 10 mV step where it moved 1.39 mV.
+     - ``vdda_step`` bench (``make supply``) with and without a 10 mV, 1 ns step in mid-convert at tt,
+       recorded in the datasheet. ``az_settling`` at every corner shows the wake unchanged.
    * - S9
      - A level shifter whose output was high held it on vdda after vdd was lost.
      - serious

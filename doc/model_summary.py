@@ -47,7 +47,11 @@ def corner_folders(root):
     """The run folder of each corner under a signoff sim output."""
     folders = {}
     for path in sorted(glob.glob(os.path.join(root, "spec", "model", "*"))):
-        corner = re.sub(r"_hits_.*$", "", os.path.basename(path))
+        name = os.path.basename(path)
+        matches = [corner for corner in CORNERS if name == corner or name.startswith(corner + "_")]
+        if len(matches) != 1:
+            raise SummaryError(f"{path}: not the run of one corner")
+        corner = matches[0]
         if corner in folders:
             raise SummaryError(f"two runs of {corner} under {root}")
         folders[corner] = path
@@ -77,7 +81,7 @@ def plot(results, output):
         axis.grid(alpha=0.3)
     figure.suptitle("Model ramp histogram at 1x, best-fit INL", fontsize=10)
     figure.tight_layout()
-    figure.savefig(output, dpi=90)
+    figure.savefig(output, dpi=75)
     print(f"model summary: wrote {output}")
 
 

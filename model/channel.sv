@@ -1,4 +1,4 @@
-// One column of the model: pixel, comparator and the column logic
+// One column of the model
 
 `timescale 1ns/1ps
 

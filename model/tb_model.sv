@@ -1,4 +1,4 @@
-// Model testbench: the column bench's conversions, dark frames and the ramp histogram
+// Model testbench
 
 `timescale 1ns/1ps
 

@@ -26,35 +26,44 @@ SystemVerilog for sg13g2_stdcell at 100 MHz.
 
 ## Results
 
-The comparator is drawn, and every figure below comes from CI's `signoff run signoff/dipslope.toml`
-on a clean clone (2026-12-25), with the comparator's C-only extraction and the other blocks as
-schematics with estimated wire loads, one run per corner, with the logic running in Icarus through d_cosim where the column is simulated. The
-corners are tt (27 C, 3.3 V and 1.2 V), ss_cold (-20 C, 3.0 V and 1.08 V) and ff_hot (85 C, 3.6 V and
-1.32 V).
+Every figure below comes from CI's `signoff run signoff/dipslope.toml` on a clean clone
+(2026-12-25), with the comparator's C-only extraction and the other blocks as schematics with
+estimated wire loads, one run per corner, and the logic running in Icarus through d_cosim where the
+column is simulated. The corners are tt (27 C, 3.3 V and 1.2 V), ss_cold (-20 C, 3.0 V and 1.08 V)
+and ff_hot (85 C, 3.6 V and 1.32 V). The source column says whether a figure comes from the
+extracted comparator with the schematic blocks, from the real-number model, or from the logic.
 
-| figure | limit | tt | ss_cold | ff_hot | bench |
-| --- | --- | --- | --- | --- | --- |
-| code error, 8x, three levels | within 2 counts | -0.36 to 0.00 | 0.34 to 1.35 | -0.49 to -0.23 | column |
-| decisions per conversion | exactly 1 | 1 | 1 | 1 | column |
-| column drift during convert, 8x | 0.1 count, own row | 0.006 to 0.035 | -0.001 to 0.029 | 0.012 to 0.042 | column |
-| ramp INL, 1x, 10 to 90 % | 0.49 mV | 0.174 | 0.145 | 0.204 | ramp |
-| comparator delay spread, 1x | under 10 ns | 2.34 | 1.95 | 5.33 | cmp_delay |
-| comparator noise at the column | 300 uV rms | 206 | 188 | 253 | cmp_noise |
-| residual offset, mean and 3 sigma, 30 seeds | within 3 mV | -3.86 to 2.78, missed | | | cmp_offset |
-| auto-zero loop phase margin | at least 60 deg | 79.5 | 80.1 | 80.1 | az_loop |
-| column power, ramp excluded | 90 uW | 79.2 | | | power |
-| analog power-down current | 100 nA | 3.0 | 0.5 | 68.6 | pd |
+| figure | limit | tt | ss_cold | ff_hot | bench | source |
+| --- | --- | --- | --- | --- | --- | --- |
+| code error, 8x, three levels | within 2 counts | -0.18 to 0.30 | 0.30 to 1.62 | -0.48 to 0.15 | column | extracted |
+| decisions per conversion | exactly 1 | 1 | 1 | 1 | column | extracted |
+| column drift during convert, 8x | 0.1 count, own row | 0.006 to 0.035 | -0.001 to 0.028 | 0.012 to 0.041 | column | extracted |
+| ramp INL, 1x, 10 to 90 % | 0.49 mV | 0.174 | 0.145 | 0.204 | ramp | extracted |
+| comparator delay spread, 1x | under 10 ns | 2.34 | 1.94 | 5.41 | cmp_delay | extracted |
+| comparator noise at the column | 300 uV rms | 206 | 188 | 253 | cmp_noise | extracted |
+| residual offset, mean and 3 sigma, 30 seeds | within 3 mV | -3.86 to 2.78, missed | | | cmp_offset | extracted |
+| auto-zero loop phase margin | at least 60 deg | 79.5 | 80.1 | 80.1 | az_loop | extracted |
+| column power, ramp excluded | 90 uW | 84.5 | | | power | extracted, routed logic |
+| analog power-down current | 100 nA | 3.0 | 0.5 | 68.6 | pd | extracted |
+| model less transistors, 8x, three levels | within 1 count | 0, 0, 0 | | | model | model and extracted |
+| INL of the model's 1x histogram | 1 LSB, own row at ff_hot | 0.36 | 0.37 | 0.39 | model | model |
+| dynamic range, pixel reset noise included | stretch, 54 dB | 64.6 | 64.5 | 63.4 | model | model |
+| logic bench failures | 0 | 0 | | | logic | RTL around the model |
+| outputs unknown after reset | 0 | 0 | | | logic_reset | RTL and netlist |
+| violations after routing | 0 | 0 | | | flow | routed bank |
+| setup and hold slack, slow and fast, 5 % derate | at least 0 | 1.112 and 0.094 ns | | | flow | routed bank |
 
-The datasheet (doc/datasheet.md) gives every figure with its run, the drawn core, the runaway and
-wake cases, and what was not run or not met. The rows still open stand in `signoff/pending`, which CI
-prints.
+The datasheet (doc/datasheet.md) gives every figure with its run, the model's parameters and
+histogram, the logic and its flow, the drawn core, the runaway, wake, image lag and supply cases,
+and what was not run or not met. The rows still open stand in `signoff/pending`, which CI prints.
 
 ## Set-up
 
 You need the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with its XSPICE code models and Icarus
-support for d_cosim, Icarus Verilog, Yosys with `read_slang`, OpenSTA (`sta`), KLayout, Python 3 with
-numpy, pytest and the klayout module, Magic and Netgen for the layout checks, and `signoff`, the
-project's sign-off tool.
+support for d_cosim, Icarus Verilog, Yosys with `read_slang`, OpenSTA (`sta`), OpenROAD with
+OpenROAD-flow-scripts under `FLOW_HOME`, KLayout, Python 3 with numpy, pytest, pyyaml and the
+klayout module, Magic and Netgen for the layout checks, and `signoff`, the project's sign-off tool.
+The plots of `doc/plots.py` and `make model` need matplotlib as well.
 
 Convert three pixel levels with the whole column on transistors at typical:
 
@@ -62,11 +71,18 @@ Convert three pixel levels with the whole column on transistors at typical:
 
 `make typ` alone runs the 1x slope. Both print each conversion's code. `make corners` runs every bench
 at the slow and fast corners, `make levels` converts eight levels across the range at 8x at each
-corner, `make steps` steps the middle level across one count at tt, `make crossings` runs each block's
-shortest bench at the crossings of the corners (benches/crossings.toml), and `make mc` runs 200 seeded
-offset samples and prints their summary. `make layout` draws the comparator, checks LU.b and the
-wide-metal spacing with layout/rules.py, and runs DRC, LVS and the extraction. Every configuration
-simulates the extracted comparator, so run it before the benches.
+corner, `make steps` steps the middle level across one count at tt, `make lag` converts a dark frame
+after a dark and after a bright one at each corner, `make supply` converts with and without a 10 mV
+step on vdda at tt, `make crossings` runs each block's shortest bench at the crossings of the corners
+(benches/crossings.toml), and `make mc` runs 200 seeded offset samples and prints their summary.
+`make layout` draws the comparator, checks LU.b and the wide-metal spacing with layout/rules.py, and
+runs DRC, LVS and the extraction. Every configuration simulates the extracted comparator, so run it
+before the benches.
+
+`make model` runs the model bench at the three corners with a 1024-code histogram of 64 hits a code
+at 1x and the column on transistors beside it, and prints INL, DNL, the dynamic range and the
+agreement with their plot (doc/model_histogram.png). It takes about 12 minutes on three cores.
+`make flow` runs the kit's stock OpenROAD flow on the bank into build/flow.
 
 Run the measurement tests, after building the logic:
 
@@ -74,8 +90,9 @@ Run the measurement tests, after building the logic:
 
 Sign-off is `signoff run signoff/dipslope.toml` for the column and `signoff run
 signoff/comparator.toml` for the drawn core (DRC, LVS and one row on the comparator alone), and CI
-runs it on every configuration in `signoff/` after `make layout`. Only a run whose last line is
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+(`.ci/run`) runs `make test`, `make layout` and then sign-off on every configuration in `signoff/`.
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that
+failed is on the pending list.
 
 ## Layout of the repository
 
@@ -86,7 +103,8 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
 | benches | ngspice decks, one a bench, and the harness that the column decks share |
 | measure | Python measurements that the benches call |
 | rtl, tb | bank and column logic, the d_cosim top, and the logic's testbenches |
-| flow | Yosys synthesis and OpenSTA power scripts |
+| model | the real-number model of the pixel, ramp and comparator, and its testbench |
+| flow | the stock OpenROAD flow's configuration and script, Yosys synthesis, and the power script |
 | signoff | the configuration, the locked limits and the pending list |
 | doc | datasheet, design notes and the design review table |
 | tests | measurement tests, with their inputs in tests/cases |

@@ -9,12 +9,10 @@ decides. The code is the captured count less the latency L, saturated at 0 and 1
 
 The comparator is drawn (layout/comparator.py) and every bench that contains it simulates its
 C-only extraction, with the pixel, sink, bias, ramp and level shifters as schematics with estimated
-wire loads. A figure marked "extracted" comes from such a run, and one marked "schematic" from a run
-of the schematic comparator. Unless a run is named, a figure comes from `signoff sim` of its bench
-on `signoff/dipslope.toml`, one run per corner, made on 2026-12-25 with the design as committed. The
-real-number model is not built. The performance table, the power-down and wake table and the
-power and noise figures come from CI's `signoff run signoff/dipslope.toml` on a clean clone
-(2026-12-25), which runs the same benches.
+wire loads. A figure marked "extracted" comes from such a run, one marked "schematic" from a run of
+the schematic comparator, and one marked "model" from the real-number model. Unless a run is named,
+a figure comes from CI's `signoff run signoff/dipslope.toml` on a clean clone of the design as
+committed (2026-12-25, 19 min 54 s for the whole of CI on 8 cores), one run per corner.
 
 ## Pins of one column and its bank
 
@@ -35,13 +33,26 @@ power and noise figures come from CI's `signoff run signoff/dipslope.toml` on a 
 | overflow, underflow | vdd | output | code saturated at 1023 or at 0 |
 
 
+## Operating conditions
+
+| condition | range | signed-off corners |
+| --- | --- | --- |
+| vdda, vdda_ramp | 3.0 to 3.6 V | 3.3 V (tt), 3.0 V (ss_cold), 3.6 V (ff_hot) |
+| vddc, vdd | 1.08 to 1.32 V | 1.2 V (tt), 1.08 V (ss_cold), 1.32 V (ff_hot) |
+| temperature | -20 to 85 C | 27 C (tt), -20 C (ss_cold), 85 C (ff_hot) |
+| iref | 1 uA into the IP | settled within 2 us of pd falling, off while pd is asserted |
+| clk | 100 MHz | |
+
+ss_cold takes the passives at their worst and ff_hot at their best. The crossings of these ranges
+that CI does not run are listed under Crossings.
+
 ## Conversion sequence
 
 | phase | length | what happens |
 | --- | --- | --- |
 | wake | 8 us, only for the first start after pd or reset | bias, reference and auto-zero settle with az closed |
 | reset | 1 us | photodiode reset, preamplifier auto-zeroed at the column's reset level |
-| release | 0.2 us | az opens, then rst falls 0.1 us later |
+| release | 0.2 us | az opens, then rst falls one cycle (10 ns) later |
 | integrate | 2 us | photocurrent discharges the photodiode |
 | convert | 128 + L counts at 8x, 1024 + L at 1x | ramp and counter run, each column captures at its first synchronised decision |
 | done | until the next start | code, valid and the flags are held |
@@ -58,26 +69,38 @@ worst) and ff_hot (85 C, 3.6 V, 1.32 V, passives at their best).
 
 | figure | limit | tt | ss_cold | ff_hot | bench | source |
 | --- | --- | --- | --- | --- | --- | --- |
-| code error at 8x, three levels | within 2 counts | -0.36 to 0.00 | 0.34 to 1.35 | -0.49 to -0.23 | column | extracted |
+| code error at 8x, three levels | within 2 counts | -0.18 to 0.30 | 0.30 to 1.62 | -0.48 to 0.15 | column | extracted |
 | decisions per conversion | exactly 1 | 1 | 1 | 1 | column | extracted |
-| column drift during convert, 8x | 0.1 count, own row | 0.006 to 0.035 | -0.001 to 0.029 | 0.012 to 0.042 | column | extracted |
-| sink headroom at full scale | above 0 V | 0.74 V | 0.42 V | 1.08 V | column | extracted |
+| column drift during convert, 8x | 0.1 count, own row | 0.006 to 0.035 | -0.001 to 0.028 | 0.012 to 0.041 | column | extracted |
+| sink headroom at full scale | above 0 V | 0.74 V | 0.42 V | 1.07 V | column | extracted |
 | ramp INL at 1x, 10 to 90 % | 0.49 mV (stretch 0.245 mV) | 0.174 | 0.145 | 0.204 | ramp | extracted |
 | 8x slope over eight times 1x | 0.99 to 1.01, own row | 0.9999 | 1.0000 | 0.9999 | ramp | extracted |
 | comparators of 16 that decide, 1x and 8x | 16, own rows | 16, 16 | 16, 16 | 16, 16 | ramp | extracted |
 | slope over the last 5 % of convert | at least 0.95, own row | 0.995 | 0.997 | 0.987 | ramp | extracted |
-| comparator delay at 1x, mean of five levels | | 267.0 ns | 263.6 ns | 257.0 ns | cmp_delay | extracted |
+| comparator delay at 1x, mean of five levels | | 267.0 ns | 262.8 ns | 256.7 ns | cmp_delay | extracted |
 | comparator delay at 8x, mean of five levels | | 143.1 ns | 152.9 ns | 140.3 ns | cmp_delay | extracted |
-| comparator delay spread at 1x | under 10 ns | 2.34 | 1.95 | 5.33 | cmp_delay | extracted |
+| comparator delay spread at 1x | under 10 ns | 2.34 | 1.94 | 5.41 | cmp_delay | extracted |
 | comparator noise at the column | within 300 uV rms | 206 | 188 | 253 | cmp_noise | extracted |
 | residual offset, mean and 3 sigma, 30 seeds | within 3 mV | -3.86 to 2.78, missed | | | cmp_offset | extracted |
 | auto-zero loop phase margin | at least 60 deg | 79.5 | 80.1 | 80.1 | az_loop | extracted |
 | y at az opening after pd, from its final value | within 0.1 mV, own row | 0.072 | 0.074 | 0.055 | az_settling | extracted |
-| column power, ramp excluded | within 90 uW | 79.2 | | | power | extracted |
+| column power, ramp excluded | within 90 uW | 84.5 | | | power | extracted and routed logic |
 | analog power-down current | within 100 nA | 3.0 | 0.5 | 68.6 | pd | extracted |
+| model less transistors, 8x, three levels | within 1 count | 0, 0, 0 | | | model | model and extracted |
+| INL of the model's 1x histogram, 16 hits a code | 1 LSB, own row at ff_hot | 0.36 | 0.37 | 0.39 | model | model |
+| dynamic range with the pixel's reset noise | stretch, at least 54 dB | 64.6 | 64.5 | 63.4 | model | model |
+| failures of the logic bench | 0 | 0 | | | logic | RTL around the model |
+| outputs unknown after reset | 0 | 0 | | | logic_reset | RTL and netlist |
+| violations after routing | 0 | 0 | | | flow | routed bank |
+| worst setup slack, slow and fast, 5 % derate | at least 0 | 1.112 ns | | | flow | routed bank |
+| worst hold slack, slow and fast, 5 % derate | at least 0 | 0.094 ns | | | flow | routed bank |
+
+The model rows judge tt (agreement) and ff_hot (INL), and the logic and flow rows run once with no
+analog corner, so their values sit in the tt column.
 
 At 1x the `column_1x` bench converts the same three levels at tt with a code error of
--0.99 to -0.13 count (`make typ`, extracted comparator).
+-0.99 to -0.13 count (`make typ`, extracted comparator, run on 2026-12-25 before rst was moved to
+fall one cycle after az and before the kick in colbias became a pulse).
 
 ![Three conversions at 8x](column_tt.png)
 
@@ -90,20 +113,36 @@ conversion. Both plots are generated by `doc/plots.py` from the benches' wavefor
 The plot shows the ramp's deviation from its best-fit line in the `ramp` bench at tt (CI run), with all 16
 extracted comparators on the bus.
 
-### Input range and ramp
+### Input range and gain
 
-The ramp swings 0.5 V in about 8.0 us at tt, 8.9 us at ss_cold and 7.1 us at ff_hot at 1x (`ramp`), so
-the whole 0.5 V pixel swing and a dark pedestal convert at every corner. A 1x code is therefore
-0.63 mV at tt, and 0.5 V spans about 790 codes there,
-and the gain moves by about 26 % from ss_cold to ff_hot, mostly with the integrating capacitor and
-the bias current.
+The input is the column's fall from its level when az opens. A code is one clock period of ramp, so
+the gain follows the ramp's slope, which the model bench fits on the column's bus at each corner.
+
+| figure | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| ramp slope at 1x | 63.0 mV/us | 57.1 mV/us | 70.0 mV/us |
+| 1x code | 0.630 mV | 0.571 mV | 0.700 mV |
+| 8x code | 5.04 mV | 4.57 mV | 5.60 mV |
+| input range at 1x, 1023 codes | 645 mV | 584 mV | 716 mV |
+| photodiode capacitance | 22.6 fF | 24.7 fF | 20.6 fF |
+| follower gain | 0.842 | 0.834 | 0.847 |
+| conversion gain at the column | 5.96 uV/e | 5.42 uV/e | 6.59 uV/e |
+
+Figures come from the model bench's block runs in the CI run (schematic pixel and ramp, extracted
+comparator on the bus). The `ramp` bench, with all 16 comparators on the bus, takes 8.0, 8.9 and
+7.1 us to swing 0.5 V at tt, ss_cold and ff_hot, so the whole 0.5 V pixel swing and a dark pedestal
+convert at every corner. The gain moves by about 23 % from ss_cold to ff_hot, mostly with the
+integrating capacitor and the bias current.
 
 ### Code error over levels and corners
 
 `make levels` converts eight levels from the dark pedestal to the top of the pixel's swing at 8x at
 each corner (`levels`, extracted comparator, run on 2026-12-25 before the az input's tracks were
-re-routed, which moved the nominal offset by at most 0.3 mV, under 0.07 count at 8x, and before the
-ramp's stop was raised, which lies above the 8x ramp's range).
+re-routed, which moved the nominal offset by at most 0.3 mV, under 0.07 count at 8x, before the
+ramp's stop was raised, which lies above the 8x ramp's range, and before rst was moved to fall one
+cycle after az and the kick in colbias became a pulse). The sweep was not rerun after those changes.
+They move the column's fall by about 2 mV through the shorter creep, which shifts each level's
+fraction of a count, so the errors of a rerun will differ within the quantisation of one count.
 
 | corner | expected codes | code error | worst |
 | --- | --- | --- | --- |
@@ -115,7 +154,7 @@ The worst code error over the levels and corners is 1.70 counts at ss_cold, agai
 
 `make steps` steps the middle level at tt and 8x over 12 levels 7 pA of photocurrent apart, which
 spans 50.95 to 51.96 expected counts (`column`, extracted comparator, same run state as the level
-sweep). The codes read 51 and 52, with code errors from -0.41 to 0.50 count, within the design
+sweep, not rerun since). The codes read 51 and 52, with code errors from -0.41 to 0.50 count, within the design
 review's target of +-0.75 count at tt.
 
 The comparator's delay at 8x changes by 12.6 ns over the three corners on the extracted core, against
@@ -144,11 +183,12 @@ extraction is not found (see the design notes).
 
 ### Power
 
-Column power at tt is 79.2 uW: 59.6 uW from the transistors over one 1x conversion (27.3 uW from vdda
-and 32.4 uW from the 1.2 V supplies) and 19.6 uW of logic, one column's logic and a sixteenth of the
-bank's, from OpenSTA's `report_power` on the synthesised netlist with the activity of a 16-column
-conversion. The clock tree is not counted yet. The power bench charges the whole bank's bias to one
-column.
+Column power at tt is 84.5 uW: 59.6 uW from the transistors over one 1x conversion (27.3 uW from vdda
+and 32.4 uW from the 1.2 V supplies) and 24.9 uW of logic, one column's logic and a sixteenth of the
+bank's. The logic figure comes from OpenROAD's power report on the stock flow's routed bank of 16
+columns, with its clock tree and extracted parasitics, at the activity of a 16-column 1x conversion.
+The whole bank draws 398 uW, 97 uW of it in the clock network. The power bench charges the whole
+bank's bias to one column.
 
 ### Noise
 
@@ -157,6 +197,153 @@ kT/C of x, y and the ramp added, because ngspice has no periodic noise analysis.
 of the preamplifier (159 uV), the kT/C of x (175 uV) and y (80 uV), and the ramp (43 uV). Below
 400 kHz the held comparator's coupling from its later stages back to x reads as negative capacitance
 on the drawn core, so the capacitances are taken above it.
+
+## Real-number model
+
+The model in `model/` is SystemVerilog with real-valued ports, one module a block, around the RTL of
+the bank and column, which it runs unchanged in Icarus. Its parameters come from block runs that the
+`model` bench makes at the same corner through the corner's models and the extracted comparator.
+
+| module | law | parameters and the run that gives them |
+| --- | --- | --- |
+| `pixel_model` | soft reset pd = A + S ln(t + t0), with t0 = exp((pd0 + F - A) / S) from the level pd0 that the last frame left; rst's fall takes F off pd and adds a reset noise sample of sqrt(kT/2C); the photocurrent discharges C; col = V0 + G (pd - pd0') + B (pd - pd0')^2 | `benches/model_pixel.sp`: A and S from a 9 us reset, checked on 1 us resets after a bright and a dark frame; F at rst's fall; C, G and B from settled levels between three equal charge steps |
+| `ramp_model` | ramp = S t + K t^2 from a start delay after ramp_run, up to the level that the run reached | `benches/model_ramp.sp`: the column's ramp bus (the same estimate as the column level, with one comparator), 1x and 8x |
+| `comparator_model` | decides when (ramp - ramp_az) - (col_az - col - Tf dramp/dt) crosses the offset plus one noise sample a decision; out rises D (s / s8)^-n later and falls when the balance drops by the hysteresis | offset and hysteresis from `cmp_offset` without mismatch, noise from `cmp_noise`, D and n from the ten delays of `cmp_delay` at both slopes less the time the ramp takes to cover the offset, Tf from a ramp coupled into the pixel run's column through the extracted comparator |
+| `channel`, `tb_model` | one column, and the bank of 16 around the RTL | the column bench's starts and photocurrent pulses, read from `benches/conversions.spice` |
+
+The parameters of the CI run are:
+
+| parameter | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| soft reset slope S | 25.5 mV | 22.2 mV | 28.7 mV |
+| reset law against the short resets | 0.12 mV | 1.29 mV | 3.86 mV |
+| rst feedthrough F | 31.7 mV | 26.4 mV | 38.0 mV |
+| pixel reset noise at pd | 303 uV | 266 uV | 346 uV |
+| column's rise while the 8x ramp runs | 2.04 mV | 1.80 mV | 2.32 mV |
+| ramp start delay, 1x and 8x | 17.6 ns, 8.2 ns | 18.0 ns, 9.8 ns | 18.1 ns, 7.4 ns |
+| ramp INL of the fitted law | 0.005 LSB | 0.008 LSB | 0.002 LSB |
+| residual offset, nominal | -0.26 mV | -0.58 mV | -0.20 mV |
+| hysteresis | 1.74 mV | 2.14 mV | 0.43 mV |
+| comparator noise | 206 uV | 188 uV | 253 uV |
+| delay at 8x, offset's share taken out | 143.2 ns | 153.5 ns | 140.4 ns |
+| delay exponent n | 0.306 | 0.275 | 0.295 |
+
+At tt the model gives codes 14, 51 and 87 for the column bench's three levels at 8x, the same codes
+as the column on transistors in the same run, so the agreement is 0, 0 and 0 counts. In CI the column
+on transistors runs beside the model only at tt, where the agreement is judged, because it takes
+about 7 minutes. `make model` compares the other corners as well.
+
+The model leaves out the ramp's kickback from the bank's other comparators (the `ramp` bench has it),
+the column's settling after the photocurrent, the photodiode's leakage, mismatch, and the delay's
+change with the column level. The reset law's largest miss, 3.9 mV after a bright frame at ff_hot (1.0 mV after a dark one), sits
+in the reset level that az stores, and moves the code only through the creep in the 10 ns before rst
+falls.
+
+### Ramp histogram and dynamic range
+
+`make model` runs the model bench at the three corners with 64 hits a code: the column of each of
+the 16 model columns is driven evenly from 4 LSB above its level at az to 4 LSB past the top code at
+1x, one level a column and conversion, and 66,048 codes from 4,128 conversions of the bank give the
+histogram. DNL
+is each code's share against the mean, and INL is the sum of the DNL less its best-fit line. The
+dynamic range is the range from the mean dark code to code 1023 over the rms spread of 128 dark
+codes with the pixel's reset noise and the comparator's noise, quantisation included.
+
+| corner | INL (LSB) | DNL (LSB) | dark rms (LSB) | dynamic range | model less transistors, 8x, three levels |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0.21 | 0.22 | 0.58 | 64.6 dB | 0, 0, 0 |
+| ss_cold | 0.28 | 0.28 | 0.59 | 64.5 dB | 1, 0, 0 |
+| ff_hot | 0.22 | 0.23 | 0.67 | 63.4 dB | 0, 0, 0 |
+
+`make model` ran on a clean clone of the committed design on 2026-12-25 (12 minutes on three
+cores). With `compare=1` it also runs the column on transistors beside the model at ss_cold and
+ff_hot, where CI does not, and the agreement holds within one count at all three corners. The INL
+stays within 0.28 LSB. Its largest feature is a bow of about 0.2 LSB over the first 150 codes, and
+the rest is mostly the spread of the estimate at 64 hits a code.
+
+![Model histogram INL and DNL at 1x](model_histogram.png)
+
+The plot is generated by `doc/model_summary.py` from the `make model` run. CI runs the same bench
+with 16 hits a code, where the spread of the estimate is twice as large and the INL read 0.36, 0.37
+and 0.39 LSB at tt, ss_cold and ff_hot. The ramp law's own INL is under 0.01 LSB at every corner.
+
+## Logic
+
+The bank's sequencer and counter and each column's synchroniser and capture are SystemVerilog
+(`rtl/`). The `logic` bench runs `tb/tb_logic.sv` in Icarus around the model with exact, noiseless
+parameters (`tb/logic_parameters.sv`), so each decision lands in a chosen clock cycle and the
+expected code is exact. It makes 540 checks in 11 cases:
+
+| case | what is checked |
+| --- | --- |
+| reset and power-down | outputs known in reset, en low in power-down and following pd |
+| 8x after power-down | codes 0, 1, 2, 31, 63, 64, 95, 125, 126 and 127, underflow and overflow, with the wake |
+| 8x, first counts | decisions at counts 0 to L+1 |
+| 8x, last counts | decisions in the last L counts of the convert give their codes, and overflow only past 127 |
+| 1x | codes 0, 1, 2, 255, 511, 512, 767, 1021, 1022 and 1023, underflow and overflow |
+| 1x, first and last counts | decisions at counts 0 to 31 and in the last 30 counts |
+| pd with the clock stopped | clock stopped at count 60 of an 8x convert, pd raised: en, ramp_run, az, rst_in, sel_in and convert fall at once, captured codes hold |
+| restart after pd | 8x conversion with its wake after the stopped clock returns |
+| reset in convert | rst_n pulled low at count 500 of a 1x convert: controls fall at once, columns clear |
+| restart after reset | 1x conversion with its wake |
+
+Every conversion also checks the widths of az, rst_in, sel_in and ramp_run, ramp_run's release half
+a cycle before convert, the count bus at every falling edge, and that each column's outputs hold
+from the end of a conversion to the next convert. The `logic_reset` bench holds rst_n low from time
+0 with every input known and counts the output bits of the bank and 16 columns that are unknown, at
+four moments through reset and power-down, on the RTL and on the Yosys netlist with the kit's cell
+models.
+
+The `flow` bench runs the kit's stock OpenROAD flow on the bank of 16 columns (`flow/run.py`,
+`flow/config.mk`) and times the routed result with its parasitics at the slow and fast corners, each
+in its own session, at 100 MHz with a 5 % derate.
+
+| figure | value |
+| --- | --- |
+| failures of the logic bench | 0 of 540 checks |
+| unknown outputs after reset, RTL and netlist | 0 and 0 |
+| standard cells, fillers excluded | 1,679 cells, 26,766 um2 |
+| violations after detailed routing | 0 |
+| setup slack, slow and fast | 1.112 ns and 1.882 ns |
+| hold slack, slow and fast | 0.235 ns and 0.094 ns |
+| clock gating and latch checks, each corner | 33 and 33, none unchecked |
+
+The clock tree is built only on clk, the bank's gated clock and the 16 columns' capture clocks, with
+no delay chains to balance the gated trees, because those chains put each clock gate's latch late
+against its AND gate and toggled on every edge. Each column's synchroniser clock drives four pins and
+hangs on its AND gate.
+
+## Image lag and supply step
+
+The soft reset still creeps when az opens, faster after a bright frame, and the creep until rst
+falls counts as signal. rst falls one cycle after az, 9.2 to 9.6 ns after the auto-zero switches are
+open. The `image_lag` bench (`make lag`, benches/jobs.toml) converts a dark frame after a dark one
+and a dark frame after a bright one (7.8 nA, near the top of the swing) at 8x, and prints their
+difference.
+
+| corner | dark after bright less dark after dark | code errors of the four conversions |
+| --- | --- | --- |
+| tt | -0.66 mV (-1 count, expected codes 4.85 and 4.72) | -0.87, 0.15, 0.03, -0.72 |
+| ss_cold | -0.57 mV (0 counts) | -0.41, 0.61, 1.35, 0.74 |
+| ff_hot | -0.79 mV (0 counts) | -0.29, -0.29, -0.06, -0.14 |
+
+With rst falling 10 cycles after az the lag read -2.09 mV at tt. The remaining lag is about 0.13
+count at 8x, and about 1.1 codes at 1x.
+
+colbias kicks vbn towards its level when en rises. The kick is a pulse of about 100 ns, after which
+its node is tied to vbn, so the kick capacitor holds no supply. The `vdda_step` bench (`make supply`)
+converts at 8x with and without a 10 mV step on vdda with a 1 ns edge in the middle of a convert,
+with the ramp's own supply left quiet.
+
+| tt | vbn peak | column shift | code | expected | code error |
+| --- | --- | --- | --- | --- | --- |
+| no step | 0.027 mV | -0.220 mV | 95 | 94.82 | 0.18 |
+| 10 mV step | 0.054 mV | 0.177 mV | 95 | 94.73 | 0.27 |
+| 10 mV step, kick node held at vdda | 1.39 mV | -0.099 mV | 95 | 94.57 | 0.43 |
+
+The step moves the expected code by 0.09 count, against 0.22 count with the kick node held at vdda.
+Both benches ran on 2026-12-25 with the circuits as committed and the extracted comparator. The last
+row is the same bench on colbias before the kick became a pulse.
 
 ## Power-down and wake
 
@@ -190,8 +377,10 @@ its reset and select gates to vdda with the bulk at vss, so their gates see the 
 
 The reset and select gates exceed the 3.3 V rating at tt by the buffer's overshoot and at ff_hot by
 the supply, and the source follower's gate exceeds it at ff_hot. This is unmet, and it is forced by the
-3T pixel with its gates driven to vdda. The level shifters' hv devices see 3.6 to 3.76 V at ff_hot in
-a block run outside CI, which is unmet as well.
+3T pixel with its gates driven to vdda. The level shifters that drive those gates swing the whole of
+vdda, so their hv devices see 3.6 to 3.76 V at ff_hot in a block run outside CI. That is unmet as
+well and has the same cause, because a full-swing output at 3.6 V puts the whole supply across the
+gate of its output devices, and sg13_hv is the kit's highest-rated device.
 
 ## Drawn comparator
 
@@ -201,7 +390,21 @@ loads and bleeders, the mirrors and the decision pair are each common-centroid w
 ends, and x and y are routed as mirror images next to the axis. `make layout` draws it, checks LU.b
 and the wide-metal spacing with the project's own script, and runs DRC, LVS and the extraction
 through `signoff/comparator.toml`. The largest distance from N+ diffusion to a substrate tie is
-10.95 um against 20 um. A column's estimated area is not given yet.
+10.95 um against 20 um.
+
+Only the comparator is drawn, so a column's area is an estimate from the drawn core, the routed
+logic and the capacitors and devices of the schematic blocks, without their wiring:
+
+| part | area | basis |
+| --- | --- | --- |
+| comparator core | 29,918 um2 | drawn |
+| column logic and a sixteenth of the bank's | 1,673 um2 | 26,766 um2 of standard cells for the bank of 16 in the stock flow, over 16 |
+| column sink | about 400 um2 | five 4/4 um hv devices with spacing |
+| a sixteenth of the ramp | about 1,000 um2 | four 59.5 um cap_cmim squares (14,161 um2) and about 1,500 um2 of devices, over 16 |
+| a sixteenth of colbias | about 60 um2 | its 0.65 pF kick capacitor and devices, over 16 |
+| column, estimated | about 33,000 um2 | |
+
+The pixel and the row's level shifters belong to the array and its row drivers and are not counted.
 
 ![Drawn comparator](comparator_layout.png)
 
@@ -234,14 +437,35 @@ bench ran before the ramp's stop was raised by about 90 mV, and the other benche
 Every row of the ramp bench is met at every crossing, all 16 comparators decide, and the highest x
 with the ramp left running is 1.20 V. The column misses the code error at slow_hot, where the
 comparator's delay at 8x is 164 ns, 21 ns above tt, so the latency that centres the three signed-off
-corners leaves the code about 2.6 counts high. This is unmet and stands in `signoff/pending`.
+corners leaves the code about 2.6 counts high. This is unmet and stands in `signoff/pending`. Over
+every run at 8x (the three corners, the level sweep and the crossings) the code error spans -0.78 to
+2.67 counts, 3.45 counts of the 4 that the limit allows. One more count of latency at 8x would put
+it at -1.78 to 1.67 and meet the row everywhere with 0.2 count to spare, but it would miss the design
+review's quantisation target at tt (-1.41 to -0.50 against +-0.75), and it was not made.
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that sign-off applies to a copy of the project, and each
+must turn a passing item into a failing one.
+
+| fault | slip | caught by | seen in CI |
+| --- | --- | --- | --- |
+| `short_tie_strip` | layout: one tie cell at the end of each row in place of a tie strip | DRC LU.b and `layout/rules.py` (`signoff/comparator.toml`) | caught |
+| `lvlshift_release_on_input` | circuit: the level shifter's release device gated from the input in place of the held node | `runaway_vdd_shifters` | caught |
+| `ramp_stop_on_vss` | circuit: the ramp's stop device with its gate on vss | `model_inl`: the model's ramp stops near 0.4 V, 427 codes are missing and the INL reads 121 LSB | caught |
+| `short_convert_8x` | logic: the 8x convert ends at the last code | `logic_bench` | caught |
 
 ## Not run or not met
 
-- The real-number model, its agreement with the transistors and the dynamic range.
-- The logic's self-checking bench and reset test as sign-off rows, and the stock OpenROAD flow.
-- The residual offset on the extracted comparator (missed), the code error at the slow and hot
-  crossing (missed), the design review's 5 ns corner change of the comparator's delay (missed), and
-  the pixel's and level shifters' gate stress (unmet).
+- The residual offset on the extracted comparator (missed: -3.86 to 2.78 mV for 30 seeds, -3.32 to
+  2.68 mV for 200, against 3 mV).
+- The code error at the slow and hot crossing (missed: 2.53 to 2.67 counts against 2).
+- The design review's 5 ns corner change of the comparator's 8x delay (missed: 12.6 ns extracted).
+- The pixel's and the level shifters' gate stress above 3.3 V at ff_hot (unmet, forced by the 3T
+  pixel's gates at vdda).
+- The model's agreement at ss_cold and ff_hot in CI, where the column on transistors is not run
+  beside it. `make model` runs it (1, 0, 0 and 0, 0, 0 counts).
 - Mismatch at ss_cold and ff_hot, and mismatch of the ramp and the bias.
-- The image lag of the soft reset, and the column with a step on vdda.
+- The level sweep, the step sweep, the crossings and the 1x column after rst was moved to fall one
+  cycle after az and the kick became a pulse. The image lag before that change at ss_cold and
+  ff_hot, and the vdda step away from tt.

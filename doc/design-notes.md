@@ -68,6 +68,14 @@ slope8x output when forming the code, but the bank loads a new slope at the next
 in power-down, both while the last code is still shown. The logic bench caught it as 44 failures
 (an 8x code read with the 1x latency, 14 counts off). The column now captures the slope with the count.
 
+**Stock flow's clock tree cost 134 uW a column.** The first run of the stock flow on the bank gave
+about 134 uW of logic for each column, above what the column's power row leaves. The tree builder had
+added 70 to 81 delay buffers to balance the gated trees against the free-running one, which put each
+clock gate's latch about 1.2 ns late against its AND gate and kept chains of large buffers toggling on
+every edge. The tree now has no delay chains and only sg13g2_buf_1 and buf_2, and each column's
+synchroniser clock, with four loads, hangs on its AND gate. About 0.9 ns of skew remains between the
+free-running and the gated registers, timed and repaired, and the logic is 24.9 uW a column.
+
 ## Comparator
 
 **Low loop gain on a one-sided break.** Breaking only x's auto-zero loop, with y's still closed, gave a
@@ -244,6 +252,19 @@ the 8x drift target. 1x has its own bench, `column_1x`, with no rows, and the me
 190 ns to about 98 ns, so L of 20 cycles overshot. L is now 12 cycles at 8x and 23 at 1x, both released
 on the rising edge (`column` and `column_1x`, tt, schematic).
 
+**Image lag of 2.1 mV.** rst stayed high 100 ns after az opened, so the soft reset's creep in that
+time counted as signal, 2.7 mV/us after a dark frame and 24.3 mV/us after a bright one at tt. A dark
+frame after a bright one read 2.09 mV more fall than one after a dark frame (`image_lag`, tt). rst
+now falls one cycle after az, 9.2 to 9.6 ns after the auto-zero switches are open, and the lag reads
+0.57 to 0.79 mV over the three corners.
+
+**vdda reached vbn through the kick.** The kick node sat at vdda while en was high, so a 10 mV, 1 ns
+step on vdda moved vbn by 1.39 mV and the expected code by 0.22 count at tt (`vdda_step`). The kick
+now lasts about 100 ns, set by a weak pull-up charging 0.1 pF, and the node is then tied to vbn, so
+the capacitor holds no supply. vbn moves 0.054 mV, and az_settling is unchanged within 0.001 mV.
+A node left floating after the kick was estimated to rise about 0.2 V above vdda, and a scratch
+run of colbias without the kick read az_settling of 0.077 mV at tt against 0.072 mV.
+
 ## Drawn comparator
 
 **Contacts on 0.13 um gates stuck out of Metal1.** The PCell has no gate contact and the gate is
@@ -297,8 +318,12 @@ The sweep is 6 mV now, at the same rate.
 85 C and the low supplies with the extracted comparator, and the code error read 2.53 to 2.67 counts.
 The comparator's 8x delay there is 164 ns, against 142.8 ns at tt and 152.5 ns at ss_cold, because
 the slow devices at 85 C are slow in both the preamplifier and the decision stage. The latency that
-centres tt, ss_cold and ff_hot cannot also cover it. Not mended yet: it needs a smaller delay, or one
-that changes less over the corners, and stands in `signoff/pending`.
+centres tt, ss_cold and ff_hot cannot also cover it. Over every 8x run recorded (the three corners,
+the level sweep and the five crossings) the code error spans -0.78 to 2.67 counts, so one more count
+of latency would put every run within -1.78 to 1.67. That was not made, because it misses the design
+review's quantisation target at tt (-1.41 to -0.50 against +-0.75) and leaves 0.2 count of margin.
+The real cure is a delay that changes less over the corners, on which four schematic attempts are
+recorded above, so the crossing stands in `signoff/pending` with its figure.
 
 ## Model
 
