@@ -12,7 +12,7 @@ C-only extraction, with the pixel, sink, bias, ramp and level shifters as schema
 wire loads. A figure marked "extracted" comes from such a run, one marked "schematic" from a run of
 the schematic comparator, and one marked "model" from the real-number model. Unless a run is named,
 a figure comes from CI's `signoff run signoff/dipslope.toml` on a clean clone of the design as
-committed (2026-12-25, 19 min 54 s for the whole of CI on 8 cores), one run per corner.
+committed (2026-12-25, about 20 minutes for the whole of CI on 8 cores), one run per corner.
 
 ## Pins of one column and its bank
 
@@ -154,8 +154,8 @@ The worst code error over the levels and corners is 1.70 counts at ss_cold, agai
 
 `make steps` steps the middle level at tt and 8x over 12 levels 7 pA of photocurrent apart, which
 spans 50.95 to 51.96 expected counts (`column`, extracted comparator, same run state as the level
-sweep, not rerun since). The codes read 51 and 52, with code errors from -0.41 to 0.50 count, within the design
-review's target of +-0.75 count at tt.
+sweep, not rerun since). The codes read 51 and 52, with code errors from -0.41 to 0.50 count,
+within the design review's target of +-0.75 count at tt.
 
 The comparator's delay at 8x changes by 12.6 ns over the three corners on the extracted core, against
 the 5 ns that the design review asked for. On the schematic it changed by 5.6 ns (98.4, 103.3 and
@@ -165,8 +165,9 @@ the 5 ns that the design review asked for. On the schematic it changed by 5.6 ns
 ### Mismatch
 
 `make mc` runs 200 seeded offset samples at tt on the extracted comparator and prints their summary
-with `doc/mc_summary.py` (run on 2026-12-25 with the design as committed, before the ramp's stop was
-raised, which the offset bench does not contain).
+with `doc/mc_summary.py` (run on 2026-12-25 with the comparator as committed, before the ramp's stop
+was raised and before the changes to the release and to colbias, none of which the offset bench
+contains).
 
 | figure | value |
 | --- | --- |
@@ -206,7 +207,7 @@ the bank and column, which it runs unchanged in Icarus. Its parameters come from
 
 | module | law | parameters and the run that gives them |
 | --- | --- | --- |
-| `pixel_model` | soft reset pd = A + S ln(t + t0), with t0 = exp((pd0 + F - A) / S) from the level pd0 that the last frame left; rst's fall takes F off pd and adds a reset noise sample of sqrt(kT/2C); the photocurrent discharges C; col = V0 + G (pd - pd0') + B (pd - pd0')^2 | `benches/model_pixel.sp`: A and S from a 9 us reset, checked on 1 us resets after a bright and a dark frame; F at rst's fall; C, G and B from settled levels between three equal charge steps |
+| `pixel_model` | soft reset pd = A + S ln(t + t0), with t0 = exp((pd0 + F - A) / S) from the level pd0 that the last frame left; rst's fall takes F off pd and adds a reset noise sample of sqrt(kT/2C); the photocurrent discharges C; col = V0 + G (pd - pr) + B (pd - pr)^2 about a reference level pr | `benches/model_pixel.sp`: A and S from a 9 us reset, checked on 1 us resets after a bright and a dark frame; F at rst's fall; C, G and B from settled levels between three equal charge steps |
 | `ramp_model` | ramp = S t + K t^2 from a start delay after ramp_run, up to the level that the run reached | `benches/model_ramp.sp`: the column's ramp bus (the same estimate as the column level, with one comparator), 1x and 8x |
 | `comparator_model` | decides when (ramp - ramp_az) - (col_az - col - Tf dramp/dt) crosses the offset plus one noise sample a decision; out rises D (s / s8)^-n later and falls when the balance drops by the hysteresis | offset and hysteresis from `cmp_offset` without mismatch, noise from `cmp_noise`, D and n from the ten delays of `cmp_delay` at both slopes less the time the ramp takes to cover the offset, Tf from a ramp coupled into the pixel run's column through the extracted comparator |
 | `channel`, `tb_model` | one column, and the bank of 16 around the RTL | the column bench's starts and photocurrent pulses, read from `benches/conversions.spice` |
@@ -235,17 +236,17 @@ about 7 minutes. `make model` compares the other corners as well.
 
 The model leaves out the ramp's kickback from the bank's other comparators (the `ramp` bench has it),
 the column's settling after the photocurrent, the photodiode's leakage, mismatch, and the delay's
-change with the column level. The reset law's largest miss, 3.9 mV after a bright frame at ff_hot (1.0 mV after a dark one), sits
-in the reset level that az stores, and moves the code only through the creep in the 10 ns before rst
-falls.
+change with the column level. The reset law's largest miss, 3.9 mV after a bright frame at ff_hot
+(1.0 mV after a dark one), sits in the reset level that az stores, and moves the code only through
+the creep in the 10 ns before rst falls.
 
 ### Ramp histogram and dynamic range
 
 `make model` runs the model bench at the three corners with 64 hits a code: the column of each of
 the 16 model columns is driven evenly from 4 LSB above its level at az to 4 LSB past the top code at
 1x, one level a column and conversion, and 66,048 codes from 4,128 conversions of the bank give the
-histogram. DNL
-is each code's share against the mean, and INL is the sum of the DNL less its best-fit line. The
+histogram. DNL is each code's share against the mean, and INL is the sum of the DNL less its
+best-fit line. The
 dynamic range is the range from the mean dark code to code 1023 over the rms spread of 128 dark
 codes with the pixel's reset noise and the comparator's noise, quantisation included.
 
@@ -414,7 +415,9 @@ The picture is generated from the GDS by `layout/snapshot.py` (`make doc/compara
 
 `make crossings` runs each block's shortest bench at five crossings of the corners in
 `benches/crossings.toml`, once and outside CI (run on 2026-12-25, extracted comparator). The ramp
-bench ran before the ramp's stop was raised by about 90 mV, and the other benches after it.
+bench ran before the ramp's stop was raised by about 90 mV, and the other benches after it. All of
+them ran before rst was moved to fall one cycle after az and before the kick in colbias became a
+pulse, and they were not rerun.
 
 | crossing | process, temperature, vdd, vdda, passives |
 | --- | --- |
