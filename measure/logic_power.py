@@ -6,6 +6,7 @@ import shutil
 import subprocess
 import sys
 
+from measure.rtl import latencies
 from measure.wave import MeasureError, emit, main, run_dir
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -87,15 +88,6 @@ def shares(report):
     }
 
 
-def latency_1x():
-    """Default 1x latency of the bank, which the activity testbench must match."""
-    with open(os.path.join(ROOT, "rtl", "bank.sv")) as handle:
-        match = re.search(r"parameter\s+int\s+LATENCY_1X\s*=\s*(\d+)", handle.read())
-    if not match:
-        raise MeasureError("rtl/bank.sv: no LATENCY_1X default")
-    return int(match.group(1))
-
-
 def run(command, what, env=None, log=None):
     """Run one step; its output goes to the log, and a failure ends the bench."""
     print(f"logic power: {what}", flush=True)
@@ -147,7 +139,8 @@ def routed_power(results, power):
     # Simulate one 1x conversion with the routed delays
     simulation = os.path.join(power, "power.vvp")
     models = os.path.join(cells, "verilog")
-    run(["iverilog", "-g2012", "-gspecify", "-ginterconnect", "-P", f"tb_power.LATENCY={latency_1x()}",
+    latency = latencies()["LATENCY_1X"]
+    run(["iverilog", "-g2012", "-gspecify", "-ginterconnect", "-P", f"tb_power.LATENCY={latency}",
          "-o", simulation, "-s", "tb_power", "-s", "sdf_load", "tb/tb_power.sv", loader,
          os.path.join(power, "bank16.v"), os.path.join(models, "sg13g2_stdcell.v"),
          os.path.join(models, "sg13g2_udp.v")], "compile the routed netlist", log=os.path.join(power, "compile.log"))

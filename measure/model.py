@@ -9,6 +9,7 @@ import subprocess
 import numpy as np
 
 from measure import cmp_delay, wave
+from measure.rtl import latencies
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CLOCK_PERIOD = 10e-9
@@ -115,9 +116,9 @@ def parse_figures(text):
     return found
 
 
-def post(module, folder, arguments=()):
+def post(module, folder):
     """Run a bench's own measurement on a run folder and return its figures."""
-    result = subprocess.run(["python3", "-m", f"measure.{module}", *arguments], cwd=ROOT,
+    result = subprocess.run(["python3", "-m", f"measure.{module}"], cwd=ROOT,
                             env=dict(os.environ, SIGNOFF_DIR=folder), capture_output=True, text=True)
     with open(os.path.join(folder, "post.log"), "w") as handle:
         handle.write(result.stdout + result.stderr)
@@ -274,7 +275,7 @@ def ramp_parameters(folder):
     return parameters
 
 
-def ramp_inl(slope, curvature, period):
+def ramp_inl(slope, curvature):
     """Largest deviation of the ramp law from its least-squares line over 10 to 90 % of full scale, V."""
     first = 0.1 * FULL_SCALE / slope
     last = 0.9 * FULL_SCALE / slope
@@ -404,18 +405,6 @@ def stimulus():
 
 # Model runs
 
-def latencies():
-    with open(os.path.join(ROOT, "rtl", "bank.sv")) as handle:
-        text = handle.read()
-    found = {}
-    for name in ("LATENCY_8X", "LATENCY_1X"):
-        match = re.search(rf"parameter\s+int\s+{name}\s*=\s*(\d+)", text)
-        if not match:
-            raise wave.MeasureError(f"rtl/bank.sv: no {name} default")
-        found[name] = int(match.group(1))
-    return found
-
-
 def write_parameters(path, parameters):
     lines = ["// Model parameters of one corner, written by measure/model.py", "",
              "package model_parameters;"]
@@ -534,7 +523,6 @@ def measure():
     if not os.path.isfile(os.path.join(ROOT, "build", "rtl", "cosim.vvp")):
         raise wave.MeasureError("build/rtl/cosim.vvp missing, run make rtl")
 
-    # start the column on transistors beside the block runs
     if not os.environ.get("SPICE_USERINIT_DIR"):
         raise wave.MeasureError("SPICE_USERINIT_DIR is not set, so ngspice would load no device models")
     # Run the two long decks beside the short ones, three ngspice runs at most
@@ -595,7 +583,7 @@ def model_and_blocks(folder, column, delay_run, setting, kelvin, hits):
         wave.emit(f"ramp_start_{name.lower()}_ns", ramp[f"RAMP_START_{name}"] * 1e9)
         wave.emit(f"ramp_slope_{name.lower()}_mv_us", ramp[f"RAMP_SLOPE_{name}"] * 1e-3)
         wave.emit(f"ramp_reached_{name.lower()}_v", ramp[f"RAMP_STOP_{name}"])
-    wave.emit("ramp_inl_lsb", ramp_inl(ramp["RAMP_SLOPE_1X"], ramp["RAMP_CURVATURE_1X"], CLOCK_PERIOD)
+    wave.emit("ramp_inl_lsb", ramp_inl(ramp["RAMP_SLOPE_1X"], ramp["RAMP_CURVATURE_1X"])
               / (ramp["RAMP_SLOPE_1X"] * CLOCK_PERIOD))
     wave.emit("offset_mv", offset * 1e3)
     wave.emit("hysteresis_mv", hysteresis * 1e3)

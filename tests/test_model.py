@@ -129,8 +129,8 @@ def test_ramp_inl_of_a_parabola():
     print("a parabola's largest deviation from its best line is K L^2 / 6 over a span L")
     slope, curvature = 63e3, 2e6
     span = 0.8 * model.FULL_SCALE / slope
-    assert model.ramp_inl(slope, curvature, 10e-9) == pytest.approx(curvature * span ** 2 / 6, rel=0.05)
-    assert model.ramp_inl(slope, 0.0, 10e-9) == pytest.approx(0.0, abs=1e-12)
+    assert model.ramp_inl(slope, curvature) == pytest.approx(curvature * span ** 2 / 6, rel=0.05)
+    assert model.ramp_inl(slope, 0.0) == pytest.approx(0.0, abs=1e-12)
 
 
 def test_delay_law_takes_out_the_offset():
