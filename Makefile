@@ -7,6 +7,7 @@ BENCHES := column ramp cmp_delay cmp_noise cmp_offset az_loop pd power az_settli
 CORNERS := ss_cold ff_hot
 RTL := rtl/bank.sv rtl/column.sv rtl/cosim.sv
 MODEL := model/pixel.sv model/ramp.sv model/comparator.sv model/channel.sv
+CORE := build/extracted/comparator.spice
 
 ifeq ($(SLOPE),8x)
 TYP_BENCH := column
@@ -54,10 +55,10 @@ build/rtl/tb_logic.vvp: $(RTL) $(MODEL) tb/logic_parameters.sv tb/tb_logic.sv
 	iverilog -g2012 -s tb_logic -o $@ tb/logic_parameters.sv $(MODEL) rtl/bank.sv rtl/column.sv tb/tb_logic.sv
 
 # user jobs
-typ: rtl
+typ: rtl $(CORE)
 	signoff sim $(JOBS_CONFIG) $(TYP_BENCH) --corner tt
 
-corners: rtl synth
+corners: rtl synth $(CORE)
 	@for corner in $(CORNERS); do \
 	  for bench in $(BENCHES); do \
 	    echo "== $$bench at $$corner"; \
@@ -68,29 +69,29 @@ corners: rtl synth
 # middle level at 12 levels 7 pA apart, about 0.09 count at 8x and tt, spanning one count
 STEPS := 3.5000e-09,3.5070e-09,3.5140e-09,3.5210e-09,3.5280e-09,3.5350e-09,3.5420e-09,3.5490e-09,3.5560e-09,3.5630e-09,3.5700e-09,3.5770e-09
 
-steps: rtl
+steps: rtl $(CORE)
 	signoff sim $(CONFIG) column --corner tt --at iph2=$(STEPS) -j $(JOBS) --out build/steps
 
 # eight levels across the range at 8x, each corner
-levels: rtl
+levels: rtl $(CORE)
 	signoff sim $(JOBS_CONFIG) levels --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/levels
 
 # image lag at the three corners, and the column with and without a vdda step
-lag: rtl
+lag: rtl $(CORE)
 	signoff sim $(JOBS_CONFIG) image_lag --corner tt,ss_cold,ff_hot -j $(JOBS) --out build/lag
 
-supply: rtl
+supply: rtl $(CORE)
 	signoff sim $(JOBS_CONFIG) vdda_step --corner tt --at vdda_step=0,10m -j $(JOBS) --out build/vdda_step
 
 # a missed row still gets its summary, and the target fails after it
-mc:
+mc: $(CORE)
 	@status=0; \
 	signoff sim $(CONFIG) cmp_offset --corner tt --samples $(MC_SAMPLES) -j $(JOBS) --out build/mc || status=1; \
 	python3 doc/mc_summary.py build/mc --samples $(MC_SAMPLES) || status=1; \
 	exit $$status
 
 # each block's shortest bench at the crossings of the corners
-crossings: rtl
+crossings: rtl $(CORE)
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 	  echo "== $$bench at $(CROSSING_CORNERS)"; \
 	  signoff sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) -j $(JOBS) --out build/crossings/$$bench || status=1; \
@@ -103,12 +104,18 @@ layout:
 	python3 layout/rules.py build/layout/comparator.gds
 	signoff run signoff/comparator.toml --only drc,lvs,pex
 	signoff extract signoff/comparator.toml comparator
+	python3 layout/pairs.py build/extracted/comparator.spice
+
+# Every configuration simulates the extracted core, so a simulating target
+# draws it first when it is missing or older than the circuit or the script.
+$(CORE): ip/comparator.spice layout/comparator.py
+	$(MAKE) layout
 
 doc/comparator_layout.png: build/layout/comparator.gds layout/snapshot.py
 	klayout -zz -r layout/snapshot.py
 
 # model at each corner with a long histogram and the column on transistors beside it, then its plots
-model: rtl
+model: rtl $(CORE)
 	@status=0; \
 	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot --at hits=$(MODEL_HITS) --at compare=1 -j $(MODEL_JOBS) --out build/model || status=1; \
 	python3 doc/model_summary.py build/model || status=1; \
@@ -118,7 +125,7 @@ model: rtl
 test: all logic
 	python3 -m pytest -q tests
 
-signoff: all
+signoff: all $(CORE)
 	signoff run $(CONFIG)
 
 clean:

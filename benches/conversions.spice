@@ -37,13 +37,14 @@ Iph pd 0 PWL(0 0
 
 .control
 save ramp col xcol.az_lv run_in xcol.cmp_out slope8x c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 overflow underflow valid
-+ vdda xcol.rst xcol.sel pd xcol.xpix.follow xcol.col_pixel
++ vdda xcol.rst xcol.sel pd xcol.xpix.follow xcol.col_pixel xcol.rst_drive xcol.sel_drive
 + vddc xcol.xcmp.x xcol.xcmp.y xcol.xcmp.d1 xcol.xcmp.d2 xcol.xcmp.tail xcol.xcmp.m1 xcol.xcmp.m2
-+ xcol.xcmp.z1 xcol.xcmp.z2 xcol.xcmp.azp xcol.xcmp.azb
++ xcol.xcmp.z1 xcol.xcmp.z2 xcol.xcmp.azp xcol.xcmp.azb xcol.xcmp.azt
 run
 wrdata column.txt ramp col xcol.az_lv run_in xcol.cmp_out slope8x
 wrdata code.txt c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 overflow underflow valid
 wrdata stress.txt vdda xcol.rst xcol.sel pd xcol.xpix.follow xcol.col_pixel
+wrdata row.txt vdda xcol.rst_drive xcol.rst xcol.sel_drive xcol.sel
 wrdata comparator.txt vddc xcol.xcmp.x xcol.xcmp.y xcol.xcmp.d1 xcol.xcmp.d2 xcol.xcmp.tail xcol.xcmp.m1 xcol.xcmp.m2
-+ xcol.xcmp.z1 xcol.xcmp.z2 xcol.xcmp.azp xcol.xcmp.azb
++ xcol.xcmp.z1 xcol.xcmp.z2 xcol.xcmp.azp xcol.xcmp.azb xcol.xcmp.azt
 .endc

@@ -11,9 +11,15 @@ Vramp vdda_ramp 0 PWL(0 0 {tsupply} {vdda})
 Vddc vddc 0 PWL(0 0 {tsupply} {vdd})
 Vdd vdd 0 PWL(0 0 {tsupply} {vdd})
 
+* bank's and row's supplies through 0 V sources that read their currents
+Vbank_vdda vdda vdda_bank 0
+Vbank_vddc vddc vddc_bank 0
+Vrow_vdda vdda vdda_row 0
+Vrow_vddc vddc vddc_row 0
+
 * Reference current, arriving at the latest moment the interface allows,
 * 2 us after pd falls, behind its source impedance
-Iref vdda iref PWL(0 0 {tpd+1.9u} 0 {tpd+2u} 1u)
+Iref vdda_bank iref PWL(0 0 {tpd+1.9u} 0 {tpd+2u} 1u)
 Rref iref 0 50Meg
 Cref iref 0 0.5p
 
@@ -24,7 +30,8 @@ XCPD pd 0 cap_cmim w=3.65u l=3.65u
 .option rshunt=1e14
 
 * column
-XCOL vdda vdda_ramp vddc vdd 0 iref pd rst_in sel_in az_in run_in en_in slope8x_in decision_n col ramp vbn column
+XCOL vdda vdda_ramp vddc vdd vdda_bank vddc_bank vdda_row vddc_row 0 iref pd rst_in sel_in az_in run_in en_in
++ slope8x_in decision_n col ramp vbn column
 
 * Comparator bias entry of each other column of the bank: its pmos diode
 * behind the cut device, and the device that parks the diode in power-down

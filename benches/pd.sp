@@ -16,7 +16,8 @@ Vdd vdd 0 PWL(0 0 50n {vdd})
 Vctl ctl 0 PWL(0 {vdd} {tpd} {vdd} {tpd+0.5n} 0)
 Rctl ctl ctl_r 1k
 Vzero zero 0 0
-XDUT vdda vdda_ramp vddc vdd 0 iref pd zero ctl_r ctl_r zero ctl_r zero decision_n col ramp vbn column
+XDUT vdda vdda_ramp vddc vdd vdda vddc vdda vddc 0 iref pd zero ctl_r ctl_r zero ctl_r zero decision_n col ramp vbn
++ column
 
 * reference current off while pd is asserted, behind its source impedance
 Iref vdda iref PWL(0 1u {tpd} 1u {tpd+100n} 0)

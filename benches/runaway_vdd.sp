@@ -36,18 +36,19 @@ XCPD pd 0 cap_cmim w=3.65u l=3.65u
 * Every node gets 100 TOhm to ground. It adds under 0.04 pA a node.
 .option rshunt=1e14
 
-XCOL vdda vdda_ramp vddc vdd 0 iref pd rst_in sel_in az_in run_in en_in slope8x_in decision_n col ramp vbn column
+XCOL vdda vdda_ramp vddc vdd vdda vddc vdda vddc 0 iref pd rst_in sel_in az_in run_in en_in slope8x_in decision_n
++ col ramp vbn column
 
 .tran 2n {tstop}
 
 .control
 save vdda vddc ramp xcol.rst xcol.sel xcol.ramp_run xcol.en_hv xcol.slope8x
 + xcol.xcmp.x xcol.xcmp.y xcol.xcmp.d1 xcol.xcmp.d2 xcol.xcmp.tail
-+ xcol.xcmp.m1 xcol.xcmp.m2 xcol.xcmp.z1 xcol.xcmp.z2 xcol.xcmp.azp xcol.xcmp.azb
++ xcol.xcmp.m1 xcol.xcmp.m2 xcol.xcmp.z1 xcol.xcmp.z2 xcol.xcmp.azp xcol.xcmp.azb xcol.xcmp.azt
 run
 wrdata supplies.txt vdda vddc ramp
 wrdata shifters.txt xcol.rst xcol.sel xcol.ramp_run xcol.en_hv xcol.slope8x
 wrdata comparator.txt vddc xcol.xcmp.x xcol.xcmp.y xcol.xcmp.d1 xcol.xcmp.d2 xcol.xcmp.tail xcol.xcmp.m1 xcol.xcmp.m2
-+ xcol.xcmp.z1 xcol.xcmp.z2 xcol.xcmp.azp xcol.xcmp.azb
++ xcol.xcmp.z1 xcol.xcmp.z2 xcol.xcmp.azp xcol.xcmp.azb xcol.xcmp.azt
 .endc
 .end

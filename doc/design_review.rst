@@ -240,3 +240,62 @@ Review of the schematic column
      - A release device whose source is vdd and whose gate holds the input's last level pulls the
        latch low once vdd has gone.
      - Own row ``runaway_vdd_shifters``, with a planted fault that moves the release gate to the input.
+
+Review of the drawn comparator
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - T1
+     - Residual offset of -3.86 to 2.78 mV at mean and 3 sigma on the extracted core. The slow
+       extracted az edges left the inner switch on while the midpoint tie closed, the gain of 8 left
+       the input pair's and the decision stage's mismatch large at the column, and a dummy trimmed
+       on one extraction centred the offset.
+     - serious
+     - Break-before-make az phases from drivers sized for their drawn wires, a preamplifier gain of
+       about 20 from cross-coupled loads, a 4:1 mirror into the decision stage, the y side of the
+       auto-zero drawn as the x side at twice the width and half the resistance, and half-size
+       dummies on both sides.
+     - Rows ``offset`` and ``offset_margin`` (30 seeds in CI, within 2.4 mV), ``make mc`` with 200
+       seeds, and own row ``extraction_offset``, which runs the offset bench on the extracted core
+       and on the schematic without mismatch at every corner (within 0.3 mV).
+   * - T2
+     - The extracted 8x delay was 143 ns against 98 ns on the schematic, and it changed by 12.6 ns
+       over the corners, which is why the slow and hot crossing missed the code error.
+     - serious
+     - The post-amplifier copies the decision diodes at 3 uA a side with no tail, sits beside the
+       decision pair, and the core is redrawn with short d, v and o nets.
+     - Own row ``extraction_delay_8x`` (extracted less schematic at every corner, within 10 ns),
+       ``cmp_delay`` at both slopes at every corner, and ``make crossings``.
+   * - T3
+     - The mirror-image core was not symmetric: v1 and v2, o1 and o2, and d1's and d2's coupling into
+       the bleeder gate differed by up to 65 %, and out and o2 coupled into pr.
+     - serious
+     - The core is redrawn with each mirrored pair routed as mirror images and pr kept away from the
+       outputs.
+     - ``make layout`` prints the extracted capacitance of each mirrored pair (``layout/pairs.py``) and
+       fails when one differs by more than 5 %.
+   * - T4
+     - rst and sel overshot vdda by 48 to 64 mV on their falling edges, with one pixel gate as their
+       only load.
+     - serious
+     - ROW_FIX
+     - ROW_TEST
+   * - T5
+     - The power bench charged the whole bank's bias and level shifters to one column.
+     - moderate
+     - POWER_FIX
+     - ``power`` bench at tt prints the column's own and shared parts.
+   * - T6
+     - On a fresh clone ``make typ`` stopped at once, because the extracted core did not exist yet.
+     - serious
+     - Every make target that simulates depends on the extracted core, which is drawn and extracted
+       when it is missing or older than the circuit or the layout script.
+     - A fresh clone with an empty HOME runs ``make typ`` and then ``make test``.

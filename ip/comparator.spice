@@ -1,15 +1,35 @@
 * Auto-zeroed column comparator
 .subckt comparator vdd col ramp az en ibp out vss
 
-* control inverters and az gate
+* enable inverter
 XMI1 enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XMI2 enb en vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMI3 azn1 az vdd vdd sg13_lv_pmos w=1u l=0.13u        $ nor: az closed while en is low
-XMI4 azb enb azn1 vdd sg13_lv_pmos w=1u l=0.13u
-XMI5 azb az vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMI6 azb enb vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMI7 azp azb vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMI8 azp azb vss vss sg13_lv_nmos w=0.6u l=0.13u
+
+* az request, closed while en is low
+XMI3 azn1 az vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMI4 azo enb azn1 vdd sg13_lv_pmos w=1u l=0.13u
+XMI5 azo az vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMI6 azo enb vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMI9 azc azo vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMI10 azc azo vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* Break-before-make phases. The midpoint ties close only once azp has
+* fallen, so the switches next to x and y are open by then, and the switches
+* close only once the ties have opened.
+XMJ1 azt1 azc vdd vdd sg13_lv_pmos w=1u l=0.13u        $ tie phase, nor of azc and azp
+XMJ2 azt azp azt1 vdd sg13_lv_pmos w=1u l=0.13u
+XMJ3 azt azc vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMJ4 azt azp vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMJ5 azx1 azo vdd vdd sg13_lv_pmos w=1u l=0.13u        $ switch phase, nor of azo and azt
+XMJ6 azx azt azx1 vdd sg13_lv_pmos w=1u l=0.13u
+XMJ7 azx azo vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMJ8 azx azt vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* switch drivers
+XMI7 azb azx vdd vdd sg13_lv_pmos w=3u l=0.13u         $ sized for the drawn azb wire, so extraction leaves the offset
+XMI8 azb azx vss vss sg13_lv_nmos w=1.8u l=0.13u
+XMI11 azp azb vdd vdd sg13_lv_pmos w=3u l=0.13u
+XMI12 azp azb vss vss sg13_lv_nmos w=1.8u l=0.13u
 
 * summing node and hold cap
 XC1 x col cap_cmim w=16.3u l=16.3u                     $ 400 fF column branch
@@ -27,9 +47,9 @@ XMB6 nb enb vss vss sg13_lv_nmos w=0.5u l=0.5u          $ parks tail gates at vs
 XMB7 nr enb vss vss sg13_lv_nmos w=0.3u l=0.5u          $ holds the cut stack's midpoint in power-down
 
 * Bleeder bias from a replica of the preamplifier's tail and input device.
-* The tail's drain sits 0.09 to 0.5 V above vss over the corners, so its copy
+* The tail's drain sits 0.1 to 0.5 V above vss over the corners, so its copy
 * of nb moves by 15 %. The replica sees the same drain voltage, and the
-* bleeders, set at 40 % of its current, move with the tail.
+* bleeders, set at 2.6 times its current, move with the tail.
 XMR1 rt nb vss vss sg13_lv_nmos w=8u l=4u ng=2          $ one sixth of the tail
 XMR2 pb y rt vss sg13_lv_nmos w=2.7u l=1.2u             $ one third of an input device
 XMR3 pb pb vdd vdd sg13_lv_pmos w=5u l=2u ng=5          $ bleeder reference, five units
@@ -43,39 +63,48 @@ XMN1 d1 x tail vss sg13_lv_nmos w=8u l=1.2u ng=4        $ weak inversion, narrow
 XMN2 d2 y tail vss sg13_lv_nmos w=8u l=1.2u ng=4
 XMK vl enb vdd vdd sg13_lv_pmos w=4u l=0.3u             $ cut of the loads and mirrors, 5 mV at ss
 XMV vl enb vss vss sg13_lv_nmos w=0.3u l=0.5u           $ holds the cut loads' sources low in power-down
-XML1 d1 d1 vl vdd sg13_lv_pmos w=2u l=4u                $ strong inversion diode, low gm for gain 8
-XML2 d2 d2 vl vdd sg13_lv_pmos w=2u l=4u
-XMS1 d1 pb vdd vdd sg13_lv_pmos w=12u l=2u ng=12        $ 4.8 uA bleeder, twelve units
-XMS2 d2 pb vdd vdd sg13_lv_pmos w=12u l=2u ng=12
+XMS1 d1 pb vdd vdd sg13_lv_pmos w=13u l=2u ng=13        $ 5.2 uA bleeder, 87 % of the branch
+XMS2 d2 pb vdd vdd sg13_lv_pmos w=13u l=2u ng=13
+XML1 d1 d1 vl vdd sg13_lv_pmos w=1u l=6u                $ long diode, shares the last 0.8 uA with the cross pair
+XML2 d2 d2 vl vdd sg13_lv_pmos w=1u l=6u
+
+* Cross-coupled loads cancel three quarters of the diodes' conductance, so
+* the input devices' own output conductance sets a gain of about 20. The
+* preamplifier stays far from latching because that conductance is larger
+* than the diodes' remaining quarter at every corner.
+XMC1 d1 d2 vl vdd sg13_lv_pmos w=0.75u l=6u
+XMC2 d2 d1 vl vdd sg13_lv_pmos w=0.75u l=6u
 XMU1 d1 enb vss vss sg13_lv_nmos w=0.3u l=0.5u          $ parks d1, and x through az, at vss in power-down
 XMU2 d2 enb vss vss sg13_lv_nmos w=0.3u l=0.5u
-XCP1 d1 vss cap_cmim w=13u l=13u                        $ output pole near 5 MHz limits noise
-XCP2 d2 vss cap_cmim w=13u l=13u
+XCP1 d1 vss cap_cmim w=3u l=3u                          $ trims the output pole, which the mirror gates mostly set
+XCP2 d2 vss cap_cmim w=3u l=3u
 
 * Auto-zero switches, each split in two. While az is open the midpoint is
 * tied to the tail, so the half next to x or y sees a reverse gate bias on
-* both devices and the drain's leakage goes into the tail instead.
-XRZ1 d1 z1 vss rhigh w=0.5u l=40u                       $ slows the az loop at x for phase margin
+* both devices and the drain's leakage goes into the tail instead. The y side
+* is the x side at twice the width and half the resistance, which balances
+* the step that opening az leaves on x and y at every corner.
+XRZ1 d1 z1 vss rhigh w=0.5u l=10u                       $ keeps the az loop's pole at x above the one at d1
 XSN1 z1 azp m1 vss sg13_lv_nmos w=2u l=0.13u            $ outer half, wide since its charge never reaches x
 XSP1 z1 azb m1 vdd sg13_lv_pmos w=2u l=0.13u
 XSN3 m1 azp x vss sg13_lv_nmos w=1u l=0.13u             $ inner half, sized for 0.5 V at ss and -20 C
 XSP3 m1 azb x vdd sg13_lv_pmos w=1u l=0.13u
-XST1 m1 azb tail vss sg13_lv_nmos w=1u l=0.13u          $ midpoint tie
-XDN1 x azb x vss sg13_lv_nmos w=0.5u l=0.13u
-XDP1 x azp x vdd sg13_lv_pmos w=0.3u l=0.13u             $ set on the extracted core to centre the offset at tt
-XRZ2 d2 z2 vss rhigh w=0.5u l=10u                       $ the hold cap at y needs less
-XSN2 z2 azp m2 vss sg13_lv_nmos w=2u l=0.13u
-XSP2 z2 azb m2 vdd sg13_lv_pmos w=2u l=0.13u
-XSN4 m2 azp y vss sg13_lv_nmos w=1u l=0.13u
-XSP4 m2 azb y vdd sg13_lv_pmos w=1u l=0.13u
-XST2 m2 azb tail vss sg13_lv_nmos w=1u l=0.13u
-XDN3 y azb y vss sg13_lv_nmos w=0.5u l=0.13u
-XDP3 y azp y vdd sg13_lv_pmos w=0.5u l=0.13u
+XST1 m1 azt tail vss sg13_lv_nmos w=1u l=0.13u          $ midpoint tie
+XDN1 x azb x vss sg13_lv_nmos w=0.5u l=0.13u            $ half-size dummies
+XDP1 x azp x vdd sg13_lv_pmos w=0.5u l=0.13u
+XRZ2 d2 z2 vss rhigh w=0.5u l=5u
+XSN2 z2 azp m2 vss sg13_lv_nmos w=4u l=0.13u
+XSP2 z2 azb m2 vdd sg13_lv_pmos w=4u l=0.13u
+XSN4 m2 azp y vss sg13_lv_nmos w=2u l=0.13u
+XSP4 m2 azb y vdd sg13_lv_pmos w=2u l=0.13u
+XST2 m2 azt tail vss sg13_lv_nmos w=2u l=0.13u
+XDN3 y azb y vss sg13_lv_nmos w=1u l=0.13u
+XDP3 y azp y vdd sg13_lv_pmos w=1u l=0.13u
 
 * decision stage
-XMM1 v1 d1 vl vdd sg13_lv_pmos w=4u l=4u ng=2           $ 2:1 copy of the diode current, area for matching
-XMM2 v2 d2 vl vdd sg13_lv_pmos w=4u l=4u ng=2
-XMO1 v1 v1 ds vss sg13_lv_nmos w=2.4u l=8u              $ strong inversion, a quarter of the old length at equal area
+XMM1 v1 d1 vl vdd sg13_lv_pmos w=4u l=6u ng=4           $ 4:1 copy of the diode, area for matching
+XMM2 v2 d2 vl vdd sg13_lv_pmos w=4u l=6u ng=4
+XMO1 v1 v1 ds vss sg13_lv_nmos w=2.4u l=8u              $ long, so their mismatch is small against the copied current
 XMO2 v2 v2 ds vss sg13_lv_nmos w=2.4u l=8u
 XMH1 v1 v2 ds vss sg13_lv_nmos w=2.55u l=8u             $ 6 % stronger than the diodes, hysteresis kept at ff and 85 C
 XMH2 v2 v1 ds vss sg13_lv_nmos w=2.55u l=8u
@@ -83,14 +112,14 @@ XMD1 ds en vss vss sg13_lv_nmos w=2u l=0.5u             $ cut of the decision st
 XMP1 v1 enb vss vss sg13_lv_nmos w=0.3u l=0.5u          $ clears the latch in power-down
 XMP2 v2 enb vss vss sg13_lv_nmos w=0.3u l=0.5u
 
-* differential to single-ended stage
-XMA1 o1 v1 ta vss sg13_lv_nmos w=1u l=1u
-XMA2 o2 v2 ta vss sg13_lv_nmos w=1u l=1u
+* Post-amplifier. Each input device copies its side's decision diode at
+* about 1.7 times, so the stage needs no tail and works from the decision
+* stage's low output level at every corner, 3 uA a side at balance.
+XMA1 o1 v1 ta vss sg13_lv_nmos w=0.5u l=1u
+XMA2 o2 v2 ta vss sg13_lv_nmos w=0.5u l=1u
 XMA3 o2 o2 vdd vdd sg13_lv_pmos w=1u l=0.5u
 XMA4 o1 o2 vdd vdd sg13_lv_pmos w=1u l=0.5u
-XMA5 ta en tac vss sg13_lv_nmos w=1u l=0.5u             $ cut of the post-amplifier
-XMA6 tac nb vss vss sg13_lv_nmos w=8u l=4u ng=2         $ 2 uA, two units of the reference
-XMA8 tac enb vss vss sg13_lv_nmos w=0.3u l=0.5u         $ holds the cut stack's midpoint in power-down
+XMA5 ta en vss vss sg13_lv_nmos w=2u l=0.5u             $ cut of the post-amplifier
 XMA7 o1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u          $ holds out low in power-down
 
 * output inverter

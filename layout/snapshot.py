@@ -26,6 +26,8 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
 
-# Write a small picture for the docs
-view.save_image(target, 900, 980)
+# Write a small picture for the docs, 1000 pixels tall at the core's own aspect ratio
+extent = view.active_cellview().cell.dbbox()
+width = max(200, round(1000 * extent.width() / extent.height()))
+view.save_image(target, width, 1000)
 print(f"snapshot: {source} drawn to {target}, {os.path.getsize(target)} bytes")

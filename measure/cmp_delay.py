@@ -53,12 +53,19 @@ def spread(delays):
     return max(delays) - min(delays)
 
 
-def measure():
+def slope_delays(folder):
+    """Each slope's delays at the five levels, in seconds, from a run folder."""
     names = ["ramp", "az"] + [f"{kind}{index}" for index in range(1, LEVELS + 1) for kind in ("col", "out")]
-    table = wave.load(os.path.join(wave.run_dir(), "delay.txt"), names)
+    table = wave.load(os.path.join(folder, "delay.txt"), names)
+    found = {}
     for slope, start, stop in SLOPE_WINDOWS:
-        delays = [delay(table["time"], table["ramp"], table[f"col{index}"], table[f"out{index}"], table["az"],
-                        start, stop) for index in range(1, LEVELS + 1)]
+        found[slope] = [delay(table["time"], table["ramp"], table[f"col{index}"], table[f"out{index}"], table["az"],
+                              start, stop) for index in range(1, LEVELS + 1)]
+    return found
+
+
+def measure():
+    for slope, delays in slope_delays(wave.run_dir()).items():
         print(f"{slope} delays: " + " ".join(f"{value * 1e9:.2f}" for value in delays) + " ns")
         wave.emit(f"delay_{slope}_ns", float(np.mean(delays)) * 1e9)
         if slope == "1x":

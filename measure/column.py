@@ -9,6 +9,7 @@ from measure import wave
 CLOCK_PERIOD = 10e-9
 CODE_BITS = 10
 SINK_SATURATION = 0.25
+SUPPLY_SETTLED = 1e-3
 
 
 def ramp_slope(time, ramp, start, stop):
@@ -127,6 +128,24 @@ def stress(table, devices):
     return peaks
 
 
+def supply_up(time, vdda):
+    """First moment at which vdda is within SUPPLY_SETTLED of its level at the end of the run."""
+    final = float(vdda[-1])
+    if final < 0.5:
+        raise wave.MeasureError(f"vdda is {final:g} V at the end of the run")
+    reached = np.nonzero(vdda >= final - SUPPLY_SETTLED)[0]
+    return float(time[reached[0]])
+
+
+def overshoot(table, nodes):
+    """Largest excess of the nodes over vdda once vdda is up, in volts; below vdda it is negative."""
+    time = table["time"]
+    after = time >= supply_up(time, table["vdda"])
+    if np.count_nonzero(after) < 2:
+        raise wave.MeasureError("fewer than two points after vdda is up")
+    return max(float(np.max(table[node][after] - table["vdda"][after])) for node in nodes)
+
+
 def slope_is_fast(data):
     """True where the bench's static slope pin is high, judged against the az swing."""
     return float(np.median(data["slope"])) > 0.5 * float(np.max(data["az"]))
@@ -138,6 +157,13 @@ DEVICES = {
     "pixel_follower": ("pd", "vdda", "follow", "vss"),
     "pixel_select": ("sel", "follow", "col_pixel", "vss"),
 }
+
+# each row line at its driver and at this column's pixel
+ROW_LINES = {
+    "rst": ["rst_drive", "rst"],
+    "sel": ["sel_drive", "sel"],
+}
+ROW_NODES = ["vdda", "rst_drive", "rst", "sel_drive", "sel"]
 
 # comparator input pair, and every auto-zero switch and dummy on x and y
 COMPARATOR_INPUTS = {
@@ -153,14 +179,14 @@ COMPARATOR_SWITCHES = {
     "outer_p_x": ("azb", "z1", "m1", "vddc"),
     "outer_n_y": ("azp", "z2", "m2", "vss"),
     "outer_p_y": ("azb", "z2", "m2", "vddc"),
-    "tie_x": ("azb", "m1", "tail", "vss"),
-    "tie_y": ("azb", "m2", "tail", "vss"),
+    "tie_x": ("azt", "m1", "tail", "vss"),
+    "tie_y": ("azt", "m2", "tail", "vss"),
     "dummy_n_x": ("azb", "x", "x", "vss"),
     "dummy_p_x": ("azp", "x", "x", "vddc"),
     "dummy_n_y": ("azb", "y", "y", "vss"),
     "dummy_p_y": ("azp", "y", "y", "vddc"),
 }
-COMPARATOR_NODES = ["vddc", "x", "y", "d1", "d2", "tail", "m1", "m2", "z1", "z2", "azp", "azb"]
+COMPARATOR_NODES = ["vddc", "x", "y", "d1", "d2", "tail", "m1", "m2", "z1", "z2", "azp", "azb", "azt"]
 
 
 def worst_gate(table, devices):
@@ -182,6 +208,7 @@ def measure():
     data, codes = load_conversions(folder)
     nodes = wave.load(os.path.join(folder, "stress.txt"), ["vdda", "rst", "sel", "pd", "follow", "col_pixel"])
     nodes["vss"] = np.zeros_like(nodes["time"])
+    row = wave.load(os.path.join(folder, "row.txt"), ROW_NODES)
     comparator = wave.load(os.path.join(folder, "comparator.txt"), COMPARATOR_NODES)
     comparator["vss"] = np.zeros_like(comparator["time"])
     if not np.array_equal(comparator["time"], data["time"]):
@@ -203,6 +230,11 @@ def measure():
     for name, (gate_peak, drain_peak) in stress(nodes, DEVICES).items():
         wave.emit(f"stress_gate_{name}_v", gate_peak)
         wave.emit(f"stress_drain_{name}_v", drain_peak)
+    excess = {line: overshoot(row, ends) * 1e3 for line, ends in ROW_LINES.items()}
+    print("row lines above vdda at their worse end: "
+          + ", ".join(f"{line} {value:.4g} mV" for line, value in excess.items()))
+    for value in excess.values():
+        wave.emit("overshoot_mv", value)
 
     wave.emit("peak_x_v", float(np.max(comparator["x"])))
     wave.emit("peak_y_v", float(np.max(comparator["y"])))

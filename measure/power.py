@@ -7,10 +7,17 @@ import subprocess
 import numpy as np
 
 from measure import wave
-from measure.logic_power import ROOT, logic_uw
+from measure.logic_power import COLUMNS, ROOT, logic_uw
 
 RESET_PHASE = 1.0e-6
-OTHER_BLOCKS = ["pixel3t", "lvlshift", "colsink", "colbias", "ramp"]
+ROW_PIXELS = 640
+OTHER_BLOCKS = ["pixel3t", "lvlshift", "rowdriver", "colsink", "colbias", "ramp"]
+
+# Supplies as the harness names them. The first three feed everything and read
+# the current that their loads draw as negative. The others are 0 V sources
+# in front of the bank's shared blocks and the row's drivers, reading positive.
+SUPPLIES = ["vdda", "vddc", "vdd"]
+SHARED = {"bank_vdda": "vdda", "bank_vddc": "vddc", "row_vdda": "vdda", "row_vddc": "vddc"}
 
 DECK = """dipslope column power, one 1x conversion
 .include {header}
@@ -27,9 +34,9 @@ Vstart start 0 PWL(0 0 0.4u 0 {{0.4u+1n}} {{vdd}} 0.45u {{vdd}} {{0.45u+1n}} 0)
 Iph pd 0 PWL(0 0 9.7u 0 9.72u 3.5n 11.5u 3.5n 11.52u 0)
 .tran 1n 23u uic
 .control
-save az_in valid @Vdda[i] @Vddc[i] @Vdd[i]
+save az_in valid @Vdda[i] @Vddc[i] @Vdd[i] @Vbank_vdda[i] @Vbank_vddc[i] @Vrow_vdda[i] @Vrow_vddc[i]
 run
-wrdata power.txt az_in valid @Vdda[i] @Vddc[i] @Vdd[i]
+wrdata power.txt az_in valid @Vdda[i] @Vddc[i] @Vdd[i] @Vbank_vdda[i] @Vbank_vddc[i] @Vrow_vdda[i] @Vrow_vddc[i]
 .endc
 .end
 """
@@ -64,19 +71,39 @@ def conversion_window(table):
     return start, stop
 
 
-def average_power(table, supplies, window):
-    """Mean power drawn from each supply over the window, in microwatts."""
+def average_current(table, name, window):
+    """Mean of one current column over the window."""
     time = table["time"]
     start, stop = window
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 3:
         raise wave.MeasureError("power window holds fewer than three points")
+    return float(np.trapezoid(table[name][inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def average_power(table, volts, window):
+    """Mean power of every supply and of every shared block's entry over the window, in microwatts."""
     powers = {}
-    for name, volts in supplies.items():
+    for name in SUPPLIES:
         # ngspice gives a source's current into its positive node, so a load reads negative
-        current = -np.trapezoid(table[name][inside], time[inside]) / (time[inside][-1] - time[inside][0])
-        powers[name] = current * volts * 1e6
+        powers[name] = -average_current(table, name, window) * volts[name] * 1e6
+    for name, supply in SHARED.items():
+        powers[name] = average_current(table, name, window) * volts[supply] * 1e6
     return powers
+
+
+def split(powers):
+    """The column's own analog power, and its share of the bank's and the row's blocks, in microwatts."""
+    bank = powers["bank_vdda"] + powers["bank_vddc"]
+    row = powers["row_vdda"] + powers["row_vddc"]
+    for name, value in powers.items():
+        if value < 0:
+            raise wave.MeasureError(f"{name} delivers {-value:.3g} uW into the supply")
+    for supply in ("vdda", "vddc"):
+        if powers[f"bank_{supply}"] + powers[f"row_{supply}"] > powers[supply]:
+            raise wave.MeasureError(f"the bank and the row draw more from {supply} than the whole supply gives")
+    own = sum(powers[name] for name in SUPPLIES) - bank - row
+    return {"own": own, "bank": bank, "row": row, "shared": bank / COLUMNS + row / ROW_PIXELS}
 
 
 def measure():
@@ -111,16 +138,19 @@ def measure():
     if status != 0 or "Error" in text:
         raise wave.MeasureError("ngspice failed, see power.log")
 
-    table = wave.load(os.path.join(folder, "power.txt"), ["az", "valid", "vdda", "vddc", "vdd"])
+    table = wave.load(os.path.join(folder, "power.txt"), ["az", "valid"] + SUPPLIES + list(SHARED))
     powers = average_power(table, {"vdda": vdda, "vddc": vdd, "vdd": vdd}, conversion_window(table))
-    analog = sum(powers.values())
-    print("power: analog from the transistors, ramp excluded; logic from the stock flow's routed bank"
-          " with its clock tree and parasitics, a sixteenth of it for one column")
-    wave.emit("analog_uw", analog)
-    wave.emit("vdda_uw", powers["vdda"])
-    wave.emit("core_uw", powers["vddc"] + powers["vdd"])
+    parts = split(powers)
+    print(f"power: analog from the transistors, ramp excluded; the bank's bias and level shifters "
+          f"({parts['bank']:.2f} uW) shared by {COLUMNS} columns, the row's shifters and drivers "
+          f"({parts['row']:.2f} uW) by {ROW_PIXELS} pixels; logic from the stock flow's routed bank with its "
+          f"clock tree and parasitics, a sixteenth of it for one column")
+    wave.emit("own_uw", parts["own"])
+    wave.emit("shared_uw", parts["shared"])
+    wave.emit("bank_uw", parts["bank"])
+    wave.emit("row_uw", parts["row"])
     wave.emit("logic_uw", logic)
-    wave.emit("column_uw", analog + logic)
+    wave.emit("column_uw", parts["own"] + parts["shared"] + logic)
 
 
 if __name__ == "__main__":

@@ -121,6 +121,8 @@ def write_run(folder, slope_pin):
     write_table(folder / "code.txt", time, [codes[f"code{index}"] for index in range(column.CODE_BITS)]
                 + [codes["overflow"], codes["underflow"], codes["valid"]])
     write_table(folder / "stress.txt", time, [np.full_like(time, 3.3)] + [np.zeros_like(time)] * 5)
+    row = row_table(time)
+    write_table(folder / "row.txt", time, [row[name] for name in column.ROW_NODES])
     nodes = comparator_table(time, x=np.where(time > 4e-6, 1.3, 0.7))
     write_table(folder / "comparator.txt", time, [nodes[name] for name in column.COMPARATOR_NODES])
 
@@ -155,9 +157,74 @@ def test_measure_names_drift_by_slope(tmp_path, monkeypatch, capsys):
         assert out.count(name) == 2
         assert other not in out
         assert "peak_x_v = 1.3\n" in out
+        assert out.count("overshoot_mv = ") == 2
 
 
 def test_missing_comparator_table_fails(tmp_path, run_failing):
     write_run(tmp_path, 1.2)
     (tmp_path / "comparator.txt").unlink()
+    run_failing("column")
+
+
+def row_table(time, rise=50e-9, level=3.3):
+    """Row lines 2 mV below a vdda that rises from 0 over the first 50 ns."""
+    vdda = np.clip(time / rise, 0, 1) * level
+    return {"time": time, "vdda": vdda, "rst_drive": vdda - 2e-3, "rst": vdda - 2e-3,
+            "sel_drive": vdda - 2e-3, "sel": vdda - 2e-3}
+
+
+def bump(time, table, node, height, moment, width=2e-9):
+    """Add a triangular bump of the given height to one node."""
+    table[node] = table[node] + height * np.clip(1 - np.abs(time - moment) / width, 0, None)
+
+
+def test_overshoot_known_answer_and_sign():
+    print("checking a 5 mV bump above vdda on rst and a line that stays 2 mV below on sel")
+    time = np.linspace(0, 1e-6, 10001)
+    table = row_table(time)
+    bump(time, table, "rst_drive", 7e-3, 0.5e-6)
+    assert column.overshoot(table, column.ROW_LINES["rst"]) * 1e3 == pytest.approx(5.0, abs=1e-6)
+    assert column.overshoot(table, column.ROW_LINES["sel"]) * 1e3 == pytest.approx(-2.0, abs=1e-6)
+
+
+def test_overshoot_takes_the_worse_end_in_both_orders():
+    print("checking that the larger bump wins, at the driver and then at the pixel")
+    time = np.linspace(0, 1e-6, 10001)
+    for near, far in ((6e-3, 4e-3), (4e-3, 6e-3)):
+        table = row_table(time)
+        bump(time, table, "sel_drive", near, 0.3e-6)
+        bump(time, table, "sel", far, 0.7e-6)
+        assert column.overshoot(table, column.ROW_LINES["sel"]) * 1e3 == pytest.approx(4.0, abs=1e-6)
+        assert column.overshoot(table, column.ROW_LINES["rst"]) * 1e3 == pytest.approx(-2.0, abs=1e-6)
+
+
+def test_overshoot_ignores_the_supply_ramp():
+    print("checking that a line above vdda while vdda still rises is not counted")
+    time = np.linspace(0, 1e-6, 10001)
+    table = row_table(time)
+    bump(time, table, "rst", 0.2, 20e-9, width=5e-9)
+    assert column.overshoot(table, column.ROW_LINES["rst"]) * 1e3 == pytest.approx(-2.0, abs=1e-6)
+    bump(time, table, "rst", 0.2, 60e-9, width=5e-9)
+    assert column.overshoot(table, column.ROW_LINES["rst"]) * 1e3 > 100
+
+
+def test_overshoot_without_vdda_fails():
+    time = np.linspace(0, 1e-6, 101)
+    table = row_table(time, level=0.0)
+    with pytest.raises(wave.MeasureError):
+        column.overshoot(table, column.ROW_LINES["rst"])
+
+
+def test_garbled_row_table_fails(tmp_path, run_failing):
+    print("running the measurement on a row table with a line cut short")
+    write_run(tmp_path, 1.2)
+    lines = (tmp_path / "row.txt").read_text().splitlines()
+    lines[5] = " ".join(lines[5].split()[:-2])
+    (tmp_path / "row.txt").write_text("\n".join(lines) + "\n")
+    run_failing("column")
+
+
+def test_missing_row_table_fails(tmp_path, run_failing):
+    write_run(tmp_path, 1.2)
+    (tmp_path / "row.txt").unlink()
     run_failing("column")

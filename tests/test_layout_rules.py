@@ -1,8 +1,9 @@
-"""Own latch-up and wide-metal spacing check"""
+"""Own layout checks: latch-up, wide-metal spacing and the placement against the circuit"""
 
 import importlib.util
 import math
 import os
+import re
 import subprocess
 import sys
 
@@ -14,6 +15,8 @@ SCRIPT = os.path.join(ROOT, "layout", "rules.py")
 SPEC = importlib.util.spec_from_file_location("rules", SCRIPT)
 rules = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(rules)
+DRAWING = os.path.join(ROOT, "layout", "comparator.py")
+CIRCUIT = os.path.join(ROOT, "ip", "comparator.spice")
 
 # Layer numbers of the kit's map, checked in the first test
 LAYERS = {"Activ": (1, 0), "pSD": (14, 0), "NWell": (31, 0), "Metal1": (8, 0), "Metal2": (10, 0),
@@ -208,3 +211,131 @@ def test_missing_layer_map_fails(tmp_path):
     result = run_script(path, "--layers", str(partial))
     assert result.returncode == 2
     assert "no drawing layer" in result.stderr
+
+
+# Placement against the circuit
+
+def drawing():
+    spec = importlib.util.spec_from_file_location("comparator_layout", DRAWING)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def edited(tmp_path, change):
+    """A copy of the circuit with one edit, as its drawing would read it."""
+    text = open(CIRCUIT).read()
+    changed = change(text)
+    assert changed != text
+    path = tmp_path / "comparator.spice"
+    path.write_text(changed)
+    return str(path)
+
+
+def resized(name, sizes):
+    """Replace the sizes on one device's line, whatever they are today."""
+    def change(text):
+        lines = []
+        for line in text.splitlines():
+            if line.startswith(name + " "):
+                line = re.sub(r"\bw=\S+ l=\S+( ng=\S+)?", sizes, line.split("$")[0])
+            lines.append(line)
+        return "\n".join(lines) + "\n"
+    return change
+
+
+def test_placement_covers_the_circuit():
+    print("checking that every device, resistor and capacitor of the circuit is placed")
+    layout = drawing()
+    circuit = layout.read_circuit(CIRCUIT)
+    layout.check_placement(circuit)
+    assert len(circuit["devices"]) > 50 and len(circuit["capacitors"]) == 5
+
+
+def test_device_missing_from_placement_fails(tmp_path):
+    print("checking that a device the placement lacks is named")
+    layout = drawing()
+    path = edited(tmp_path, lambda text: text.replace(".ends comparator",
+                                                      "XMZ9 out en vss vss sg13_lv_nmos w=1u l=0.13u\n.ends comparator"))
+    with pytest.raises(layout.LayoutError, match="XMZ9 of the circuit is not placed"):
+        layout.check_placement(layout.read_circuit(path))
+
+
+def test_placed_device_missing_from_circuit_fails(tmp_path):
+    print("checking that a placed device the circuit lacks is named")
+    layout = drawing()
+    path = edited(tmp_path, lambda text: "\n".join(line for line in text.splitlines()
+                                                   if not line.startswith("XMV ")))
+    with pytest.raises(layout.LayoutError, match="XMV is placed but is no"):
+        layout.check_placement(layout.read_circuit(path))
+
+
+def test_sizes_come_from_the_circuit(tmp_path):
+    print("checking that a new width in the circuit reaches the drawn units")
+    layout = drawing()
+    path = edited(tmp_path, resized("XMN1", "w=12u l=1.5u ng=4"))
+    circuit = layout.read_circuit(path)
+    layout.check_placement(circuit)
+    sizes = layout.split_units(circuit)
+    assert [(w, l, fingers) for _, w, l, fingers, _ in sizes["XMN1"]] == [(3.0, 1.5, 1)] * 4
+    assert circuit["devices"]["XMN2"]["w"] != 12.0
+
+
+def test_fingers_that_do_not_split_fail(tmp_path):
+    print("checking that finger counts that miss the circuit's ng fail")
+    layout = drawing()
+    path = edited(tmp_path, resized("XMS1", "w=12u l=2u ng=12"))
+    with pytest.raises(layout.LayoutError, match="XMS1: units of .* fingers, the circuit has 12"):
+        layout.split_units(layout.read_circuit(path))
+
+
+def test_unknown_model_fails(tmp_path):
+    print("checking that a model with no drawing fails")
+    layout = drawing()
+    path = edited(tmp_path, lambda text: re.sub(r"^(XMK .*?)sg13_lv_pmos", r"\1nokit_pmos", text, flags=re.M))
+    with pytest.raises(layout.LayoutError, match="model nokit_pmos has no drawing"):
+        layout.read_circuit(path)
+
+
+# Marks and tracks
+
+def test_marks_after_a_unit():
+    print("checking that finger counts and marks are read apart")
+    layout = drawing()
+    assert layout.parse_token("XMS1:13*") == ("XMS1", 13, {"*"})
+    assert layout.parse_token("XMX1~_") == ("XMX1", None, {"~", "_"})
+    assert layout.parse_token("XMN1") == ("XMN1", None, set())
+
+
+def test_garbled_finger_count_fails():
+    print("checking that a finger count that is no number fails")
+    layout = drawing()
+    with pytest.raises(layout.LayoutError, match="unreadable finger count"):
+        layout.parse_token("XMS1:7x*")
+
+
+def test_marked_units_still_cover_the_circuit(tmp_path):
+    print("checking that a marked unit counts as its device in the placement")
+    layout = drawing()
+    path = edited(tmp_path, resized("XMS1", "w=12u l=2u ng=12"))
+    with pytest.raises(layout.LayoutError, match="XMS1: units of 13 fingers, the circuit has 12"):
+        layout.split_units(layout.read_circuit(path))
+
+
+def test_lengthened_track_grows_away_from_the_axis():
+    print("checking that a lengthened track grows outward on both sides of the axis")
+    layout = drawing()
+    _, _, right = layout.route_band({"o2": [1.0, 3.0]}, {}, {}, {"o2": 2.0})
+    _, _, left = layout.route_band({"o1": [-3.0, -1.0]}, {}, {}, {"o1": 2.0})
+    assert right["o2"] == pytest.approx((1.0, 5.0))
+    assert left["o1"] == pytest.approx((-5.0, -1.0))
+
+
+def test_low_track_nets_go_below_quiet_nets():
+    print("checking that z1 takes a lower track than m1 where the two overlap, in both orders")
+    layout = drawing()
+    for points in ({"m1": [0.0, 5.0], "z1": [1.0, 4.0]}, {"z1": [1.0, 4.0], "m1": [0.0, 5.0]}):
+        placed, count, _ = layout.route_band(points, {}, {})
+        assert placed["z1"] < placed["m1"]
+        assert placed["m1"] - placed["z1"] >= 3
+        assert count == placed["m1"] + 3

@@ -186,6 +186,60 @@ with 8/0.4 um input devices, 96.0, 101.3 and 95.0 ns (6.3 ns); the same with the
 98.4, 103.3 and 97.8 ns (5.4 ns). The rest is the ramp's lower slope at ss_cold and the
 preamplifier's lower diode current there.
 
+## Comparator for the compact core
+
+The figures in this section come from the comparator's benches on the schematic (`signoff sim
+signoff/dipslope.toml BENCH --schematic`), at tt unless a corner is named, while the core was being
+redrawn. The extracted figures are in the datasheet.
+
+**Extracted offset spread twice the schematic's.** The extracted az nets carried 56 fF (azb) and
+32 fF (azp), so the inner auto-zero switch was still on when the midpoint tie closed and pulled x
+toward the tail. How far x moved then depended on each switch's threshold, so the x-side inner
+nmos's share of the offset sigma doubled. The az phases are now break-before-make: a nor of azo and
+the tie phase drives the switches, and a nor of azc and azp drives the ties, so a tie closes only
+once azp has fallen and a switch closes only once the ties are open. With every other part as
+before, the nominal offset moved from -0.96 to 0.09 mV at tt.
+
+**Preamplifier gain of 14 with more bleeding.** Raising the bleeders from 80 to 93 % of the branch
+and lengthening the diode to 1/6 um gave a loop gain of 14, not 20. The operating point showed why:
+the input devices' own output conductance, 4.8 uS at 0.33 V across them, was larger than the diode's
+3.2 uS. Longer input devices (2 um) cut it only to 3.5 uS. The loads now carry a cross-coupled pmos
+pair at three quarters of the diode's size, which cancels most of the diode's conductance, and the
+bleeders take 87 %. The loop gain reads 19.8, 22.9 and 17.0 at tt, ss_cold and ff_hot (`az_loop`).
+The preamplifier stays far from latching, because the input devices' conductance alone exceeds the
+diodes' remaining quarter.
+
+**Post-amplifier starved.** The decision stage's outputs sit at 0.15 to 0.35 V, below what an nmos
+pair with a tail needs, so the 2 uA tail passed 1.05 uA at tt and 0.48 uA at ss_cold, and the stage
+slewed. A pmos pair fixed the bias but left out high at ff_hot, where the latch swings only 70 mV.
+The post-amplifier now has no tail: each input device copies its side's decision diode at about 1.7
+times, so it carries 3 uA a side at balance and its output swings to the rail from the latch's
+current ratio at every corner.
+
+**Balanced auto-zero sides.** Opening az leaves the same charge on x (0.87 pF) and y (4.1 pF), so x
+stepped 0.61 mV and y 0.13 mV at tt, a difference of 0.48 mV (probe copy of `cmp_offset`). Scaling
+the y side's switches, ties, dummies and resistor to the capacitance ratio (4.7 times the x side)
+overshot, with y stepping 0.26 mV more than x, and the nominal offset moved to 1.62 mV. The y side is
+now the x side at twice the width and half the resistance: the nominal offset reads -0.04, -0.06 and
+0.03 mV at tt, ss_cold and ff_hot, within 0.1 mV over the corners, where the unscaled sides read
+-0.16, -0.18 and -0.06 mV. A y hold of 2 pF with switches at 2.35 times was tried as well. It read
+1.05 mV nominal and raised the noise at ff_hot from 241 to 254 uV, so y keeps its 4 pF.
+
+**Delay of 121 ns at 8x and ss_cold after the gain rose.** The higher gain slowed the preamplifier's
+output. With the 13 um pole caps the 8x delay rose from 102 to 132 ns at tt, and with 8 um caps it
+read 114.9, 120.9 and 113.2 ns at tt, ss_cold and ff_hot, a change of 7.7 ns (`cmp_delay`). A ramp lags a single pole by its time constant, and that time
+constant follows the gain over the corners. The pole caps are now 3 um, the mirrors copy the diode 4:1
+(their gates set most of d1's capacitance and their area halves the decision stage's offset), and
+the auto-zero resistors are 10 and 5 um, which lifted the az loop's phase margin from 61.7 to 68.7
+degrees at ss_cold. The 8x delay reads 104.1, 106.9 and 104.2 ns, a change of 2.7 ns. A shorter
+decision stage (2.4/4 um) was faster, 83.5 ns at tt, but changed by 10.7 ns over the corners and
+raised the offset sigma from 0.39 to 0.51 mV, so the 8 um devices stay.
+
+**Offset budget of the new comparator.** With mismatch on one group of devices at a time (30 seeds
+each, tt), the column-referred sigma reads 0.19 mV for the input pair, 0.18 mV for the auto-zero
+switches, 0.14 mV for the decision stage, 0.08 mV for the bias, 0.06 mV for the loads and under
+0.04 mV for each other group. All devices together read 0.36 mV, with -0.08 mV nominal.
+
 ## Ramp
 
 **Ramp short of the swing at ss_cold.** The ramp took 11.36 us per 0.5 V at ss_cold, because
