@@ -286,12 +286,21 @@ Review of the drawn comparator
      - rst and sel overshot vdda by 48 to 64 mV on their falling edges, with one pixel gate as their
        only load.
      - serious
-     - ROW_FIX
-     - ROW_TEST
+     - rst and sel drive a modelled row line of 640 pixels (the other pixels' gates as real hv gates
+       and an estimated 1.2 kOhm, 1.2 pF wire) from ``rowdriver``: a pre-pull-down turns on while the
+       pull-up is still fully on, so the line is 74 to 93 mV below vdda before the pull-up's gate
+       rises, and the line rises through the pull-up alone. A long diode holds the high line about
+       1.8 mV below vdda. The excess of the pixel's gates above the kit's 3.3 V rating at vdda of 3.6 V
+       stays listed as unmet, with the level shifter's own stress.
+     - Own row ``row_overshoot`` (rst and sel above vdda at the driver and at the pixel, at most 0 mV)
+       in the ``column`` bench at every corner. ``pixel_stress`` and ``shifter_stress`` stand in
+       ``signoff/pending``.
    * - T5
      - The power bench charged the whole bank's bias and level shifters to one column.
      - moderate
-     - POWER_FIX
+     - The harness feeds colbias, the reference and the bank's three level shifters, and the row's
+       shifters and drivers, through their own supply sources. The column is charged a sixteenth of
+       the bank's part and a 640th of the row's, as the logic is charged a sixteenth of the bank.
      - ``power`` bench at tt prints the column's own and shared parts.
    * - T6
      - On a fresh clone ``make typ`` stopped at once, because the extracted core did not exist yet.
