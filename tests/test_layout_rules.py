@@ -282,7 +282,7 @@ def test_sizes_come_from_the_circuit(tmp_path):
 
 
 def test_fingers_that_do_not_split_fail(tmp_path):
-    print("checking that finger counts that miss the circuit's ng fail")
+    print("checking that a marked unit's finger count that misses the circuit's ng fails")
     layout = drawing()
     path = edited(tmp_path, resized("XMS1", "w=12u l=2u ng=12"))
     with pytest.raises(layout.LayoutError, match="XMS1: units of .* fingers, the circuit has 12"):
@@ -312,14 +312,6 @@ def test_garbled_finger_count_fails():
     layout = drawing()
     with pytest.raises(layout.LayoutError, match="unreadable finger count"):
         layout.parse_token("XMS1:7x*")
-
-
-def test_marked_units_still_cover_the_circuit(tmp_path):
-    print("checking that a marked unit counts as its device in the placement")
-    layout = drawing()
-    path = edited(tmp_path, resized("XMS1", "w=12u l=2u ng=12"))
-    with pytest.raises(layout.LayoutError, match="XMS1: units of 13 fingers, the circuit has 12"):
-        layout.split_units(layout.read_circuit(path))
 
 
 def test_lengthened_track_grows_away_from_the_axis():

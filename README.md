@@ -27,7 +27,7 @@ SystemVerilog for sg13g2_stdcell at 100 MHz.
 ## Results
 
 Every figure below comes from CI's `signoff run signoff/dipslope.toml` on a clean clone
-(2026-12-25), with the comparator's C-only extraction and the other blocks as schematics with
+(2026-12-26), with the comparator's C-only extraction and the other blocks as schematics with
 estimated wire loads, one run per corner, and the logic running in Icarus through d_cosim where the
 column is simulated. The corners are tt (27 C, 3.3 V and 1.2 V), ss_cold (-20 C, 3.0 V and 1.08 V)
 and ff_hot (85 C, 3.6 V and 1.32 V). The source column says whether a figure comes from the
@@ -35,27 +35,37 @@ extracted comparator with the schematic blocks, from the real-number model, or f
 
 | figure | limit | tt | ss_cold | ff_hot | bench | source |
 | --- | --- | --- | --- | --- | --- | --- |
-| code error, 8x, three levels | within 2 counts | -0.18 to 0.30 | 0.30 to 1.62 | -0.48 to 0.15 | column | extracted |
+| code error, 8x, three levels | within 2 counts (1.8, own row) | -0.71 to -0.16 | 0.14 to 0.62 | -0.52 to 0.13 | column | extracted |
 | decisions per conversion | exactly 1 | 1 | 1 | 1 | column | extracted |
-| column drift during convert, 8x | 0.1 count, own row | 0.006 to 0.035 | -0.001 to 0.028 | 0.012 to 0.041 | column | extracted |
-| ramp INL, 1x, 10 to 90 % | 0.49 mV | 0.174 | 0.145 | 0.204 | ramp | extracted |
-| comparator delay spread, 1x | under 10 ns | 2.34 | 1.94 | 5.41 | cmp_delay | extracted |
-| comparator noise at the column | 300 uV rms | 206 | 188 | 253 | cmp_noise | extracted |
-| residual offset, mean and 3 sigma, 30 seeds | within 3 mV | -3.86 to 2.78, missed | | | cmp_offset | extracted |
-| auto-zero loop phase margin | at least 60 deg | 79.5 | 80.1 | 80.1 | az_loop | extracted |
-| column power, ramp excluded | 90 uW | 84.5 | | | power | extracted, routed logic |
-| analog power-down current | 100 nA | 3.0 | 0.5 | 68.6 | pd | extracted |
-| model less transistors, 8x, three levels | within 1 count | 0, 0, 0 | | | model | model and extracted |
-| INL of the model's 1x histogram | 1 LSB, own row at ff_hot | 0.36 | 0.37 | 0.39 | model | model |
-| dynamic range, pixel reset noise included | stretch, 54 dB | 64.6 | 64.5 | 63.4 | model | model |
+| column drift during convert, 8x | 0.1 count, own row | 0.004 to 0.038 | -0.006 to 0.032 | 0.014 to 0.043 | column | extracted |
+| rst and sel above vdda, 640-pixel row line | at most 0 mV, own row | -1.83, -1.82 | -1.90, -1.89 | -1.79, -1.78 | column | extracted |
+| ramp INL, 1x, 10 to 90 % | 0.49 mV | 0.233 | 0.193 | 0.263 | ramp | extracted |
+| comparator delay spread, 1x | under 10 ns | 0.54 | 1.17 | 3.60 | cmp_delay | extracted |
+| comparator delay, 8x, mean of five levels | | 114.5 ns | 118.5 ns | 114.1 ns | cmp_delay | extracted |
+| comparator noise at the column | 300 uV rms (270, own row) | 209 | 182 | 244 | cmp_noise | extracted |
+| residual offset, mean and 3 sigma, 30 seeds | within 3 mV (2.4, own row) | -1.03 to 1.25 | | | cmp_offset | extracted |
+| nominal offset, extracted less schematic | within 0.3 mV, own row | -0.011 | -0.078 | 0.096 | extraction | extracted and schematic |
+| 8x delay, extracted less schematic | within 10 ns, own row | 9.80 | 11.29, missed | 9.37 | extraction | extracted and schematic |
+| auto-zero loop phase margin | at least 60 deg | 74.3 | 67.2 | 81.1 | az_loop | extracted |
+| column power, ramp excluded | 90 uW | 71.7 | | | power | extracted, routed logic |
+| analog power-down current | 100 nA | 3.3 | 0.5 | 88.4 | pd | extracted |
+| model less transistors, 8x, three levels | within 1 count | 0, 0, 1 | | | model | model and extracted |
+| INL of the model's 1x histogram, 16 hits a code | 1 LSB, own row at ff_hot | 0.40 | 0.79 | 0.35 | model | model |
+| dynamic range, pixel reset noise included | stretch, 54 dB | 64.2 | 64.0 | 64.0 | model | model |
 | logic bench failures | 0 | 0 | | | logic | RTL around the model |
 | outputs unknown after reset | 0 | 0 | | | logic_reset | RTL and netlist |
 | violations after routing | 0 | 0 | | | flow | routed bank |
-| setup and hold slack, slow and fast, 5 % derate | at least 0 | 1.112 and 0.094 ns | | | flow | routed bank |
+| setup and hold slack, slow and fast, 5 % derate | at least 0 | 0.930 and 0.089 ns | | | flow | routed bank |
+
+Every binding row of the specification is met. The one own row that is missed, the extracted 8x
+delay against the schematic's at ss_cold, stands in `signoff/pending` with the stress of the pixel's
+gates and the level shifters, which the 3T pixel forces at vdda of 3.6 V. `signoff run
+signoff/comparator.toml`, the drawn core's own configuration, ends SIGNOFF PASS.
 
 The datasheet (doc/datasheet.md) gives every figure with its run, the model's parameters and
-histogram, the logic and its flow, the drawn core, the runaway, wake, image lag and supply cases,
-and what was not run or not met. The rows still open stand in `signoff/pending`, which CI prints.
+histogram, the logic and its flow, the drawn core with its pair capacitances, the runaway, wake,
+image lag and supply cases, and what was not run or not met. The rows still open stand in
+`signoff/pending`, which CI prints.
 
 ## Set-up
 
@@ -75,9 +85,11 @@ corner, `make steps` steps the middle level across one count at tt, `make lag` c
 after a dark and after a bright one at each corner, `make supply` converts with and without a 10 mV
 step on vdda at tt, `make crossings` runs each block's shortest bench at the crossings of the corners
 (benches/crossings.toml), and `make mc` runs 200 seeded offset samples and prints their summary.
-`make layout` draws the comparator, checks LU.b and the wide-metal spacing with layout/rules.py, and
-runs DRC, LVS and the extraction. Every configuration simulates the extracted comparator, so run it
-before the benches.
+`make layout` draws the comparator, checks LU.b and the wide-metal spacing with layout/rules.py, runs
+DRC, LVS and the extraction, and prints the extracted wiring capacitance of each mirrored net pair
+with layout/pairs.py. Every configuration simulates the extracted comparator, so every target that
+simulates draws and extracts the core first when it is missing or older than the circuit or the
+layout script.
 
 `make model` runs the model bench at the three corners with a 1024-code histogram of 64 hits a code
 at 1x and the column on transistors beside it, and prints INL, DNL, the dynamic range and the

@@ -12,7 +12,8 @@ C-only extraction, with the pixel, sink, bias, ramp and level shifters as schema
 wire loads. A figure marked "extracted" comes from such a run, one marked "schematic" from a run of
 the schematic comparator, and one marked "model" from the real-number model. Unless a run is named,
 a figure comes from CI's `signoff run signoff/dipslope.toml` on a clean clone of the design as
-committed (2026-12-25, about 20 minutes for the whole of CI on 8 cores), one run per corner.
+committed (2026-12-26, 30.6 minutes for the whole of CI on 8 cores shared with the recorded sweeps),
+one run per corner.
 
 ## Pins of one column and its bank
 
@@ -57,9 +58,10 @@ that CI does not run are listed under Crossings.
 | convert | 128 + L counts at 8x, 1024 + L at 1x | ramp and counter run, each column captures at its first synchronised decision |
 | done | until the next start | code, valid and the flags are held |
 
-L is 16 counts at 8x and 30 at 1x, and at both slopes the ramp is released on the falling clock edge,
-half a cycle before the count starts. Both were set from the extracted comparator's delay in the
-`column` and `column_1x` benches at tt, ss_cold and ff_hot. The wake is long enough for the bank's bias
+L is 14 counts at 8x, with the ramp released on the rising clock edge, and 22 counts at 1x, with the
+ramp released on the falling edge half a cycle before the count starts. Both were set from the
+extracted comparator's delay in the `column` bench at tt, ss_cold and ff_hot and the `column_1x`
+bench at tt, and the release edge at 8x centres the code error over the three corners. The wake is long enough for the bank's bias
 to settle from a reference that arrives 2 us after pd falls and for y to settle within 0.1 mV.
 
 ## Performance
@@ -69,31 +71,35 @@ worst) and ff_hot (85 C, 3.6 V, 1.32 V, passives at their best).
 
 | figure | limit | tt | ss_cold | ff_hot | bench | source |
 | --- | --- | --- | --- | --- | --- | --- |
-| code error at 8x, three levels | within 2 counts | -0.18 to 0.30 | 0.30 to 1.62 | -0.48 to 0.15 | column | extracted |
+| code error at 8x, three levels | within 2 counts, 1.8 own row | -0.71 to -0.16 | 0.14 to 0.62 | -0.52 to 0.13 | column | extracted |
 | decisions per conversion | exactly 1 | 1 | 1 | 1 | column | extracted |
-| column drift during convert, 8x | 0.1 count, own row | 0.006 to 0.035 | -0.001 to 0.028 | 0.012 to 0.041 | column | extracted |
-| sink headroom at full scale | above 0 V | 0.74 V | 0.42 V | 1.07 V | column | extracted |
-| ramp INL at 1x, 10 to 90 % | 0.49 mV (stretch 0.245 mV) | 0.174 | 0.145 | 0.204 | ramp | extracted |
-| 8x slope over eight times 1x | 0.99 to 1.01, own row | 0.9999 | 1.0000 | 0.9999 | ramp | extracted |
+| column drift during convert, 8x | 0.1 count, own row | 0.004 to 0.038 | -0.006 to 0.032 | 0.014 to 0.043 | column | extracted |
+| rst and sel above vdda | at most 0 mV, own row | -1.83, -1.82 | -1.90, -1.89 | -1.79, -1.78 | column | extracted |
+| sink headroom at full scale | above 0 V | 0.73 V | 0.41 V | 1.07 V | column | extracted |
+| ramp INL at 1x, 10 to 90 % | 0.49 mV (stretch 0.245 mV) | 0.233 | 0.193 | 0.263 | ramp | extracted |
+| 8x slope over eight times 1x | 0.99 to 1.01, own row | 0.9999 | 0.9999 | 0.9999 | ramp | extracted |
 | comparators of 16 that decide, 1x and 8x | 16, own rows | 16, 16 | 16, 16 | 16, 16 | ramp | extracted |
-| slope over the last 5 % of convert | at least 0.95, own row | 0.995 | 0.997 | 0.987 | ramp | extracted |
-| comparator delay at 1x, mean of five levels | | 267.0 ns | 262.8 ns | 256.7 ns | cmp_delay | extracted |
-| comparator delay at 8x, mean of five levels | | 143.1 ns | 152.9 ns | 140.3 ns | cmp_delay | extracted |
-| comparator delay spread at 1x | under 10 ns | 2.34 | 1.94 | 5.41 | cmp_delay | extracted |
-| comparator noise at the column | within 300 uV rms | 206 | 188 | 253 | cmp_noise | extracted |
-| residual offset, mean and 3 sigma, 30 seeds | within 3 mV | -3.86 to 2.78, missed | | | cmp_offset | extracted |
-| auto-zero loop phase margin | at least 60 deg | 79.5 | 80.1 | 80.1 | az_loop | extracted |
-| y at az opening after pd, from its final value | within 0.1 mV, own row | 0.072 | 0.074 | 0.055 | az_settling | extracted |
-| column power, ramp excluded | within 90 uW | 84.5 | | | power | extracted and routed logic |
-| analog power-down current | within 100 nA | 3.0 | 0.5 | 68.6 | pd | extracted |
-| model less transistors, 8x, three levels | within 1 count | 0, 0, 0 | | | model | model and extracted |
-| INL of the model's 1x histogram, 16 hits a code | 1 LSB, own row at ff_hot | 0.36 | 0.37 | 0.39 | model | model |
-| dynamic range with the pixel's reset noise | stretch, at least 54 dB | 64.6 | 64.5 | 63.4 | model | model |
+| slope over the last 5 % of convert | at least 0.95, own row | 0.995 | 0.996 | 0.987 | ramp | extracted |
+| comparator delay at 1x, mean of five levels | | 195.9 ns | 199.4 ns | 190.2 ns | cmp_delay | extracted |
+| comparator delay at 8x, mean of five levels | | 114.5 ns | 118.5 ns | 114.1 ns | cmp_delay | extracted |
+| comparator delay spread at 1x | under 10 ns | 0.54 | 1.17 | 3.60 | cmp_delay | extracted |
+| comparator noise at the column | within 300 uV rms, 270 own row | 209 | 182 | 244 | cmp_noise | extracted |
+| residual offset, mean and 3 sigma, 30 seeds | within 3 mV, 2.4 own row | -1.03 to 1.25 | | | cmp_offset | extracted |
+| nominal offset, extracted less schematic | within 0.3 mV, own row | -0.011 | -0.078 | 0.096 | extraction | extracted, schematic |
+| 8x delay, extracted less schematic | within 10 ns, own row | 9.80 | 11.29, missed | 9.37 | extraction | extracted, schematic |
+| auto-zero loop phase margin | at least 60 deg | 74.3 | 67.2 | 81.1 | az_loop | extracted |
+| auto-zero loop gain | | 19.8 | 22.9 | 17.0 | az_loop | extracted |
+| y at az opening after pd, from its final value | within 0.1 mV, own row | 0.066 | 0.054 | 0.065 | az_settling | extracted |
+| column power, ramp excluded | within 90 uW | 71.7 | | | power | extracted and routed logic |
+| analog power-down current | within 100 nA | 3.3 | 0.5 | 88.4 | pd | extracted |
+| model less transistors, 8x, three levels | within 1 count | 0, 0, 1 | | | model | model and extracted |
+| INL of the model's 1x histogram, 16 hits a code | 1 LSB, own row at ff_hot | 0.40 | 0.79 | 0.35 | model | model |
+| dynamic range with the pixel's reset noise | stretch, at least 54 dB | 64.2 | 64.0 | 64.0 | model | model |
 | failures of the logic bench | 0 | 0 | | | logic | RTL around the model |
 | outputs unknown after reset | 0 | 0 | | | logic_reset | RTL and netlist |
 | violations after routing | 0 | 0 | | | flow | routed bank |
-| worst setup slack, slow and fast, 5 % derate | at least 0 | 1.112 ns | | | flow | routed bank |
-| worst hold slack, slow and fast, 5 % derate | at least 0 | 0.094 ns | | | flow | routed bank |
+| worst setup slack, slow and fast, 5 % derate | at least 0 | 0.930 ns | | | flow | routed bank |
+| worst hold slack, slow and fast, 5 % derate | at least 0 | 0.089 ns | | | flow | routed bank |
 
 The model rows judge tt (agreement) and ff_hot (INL), and the logic and flow rows run once with no
 analog corner, so their values sit in the tt column.
@@ -184,20 +190,23 @@ extraction is not found (see the design notes).
 
 ### Power
 
-Column power at tt is 84.5 uW: 59.6 uW from the transistors over one 1x conversion (27.3 uW from vdda
-and 32.4 uW from the 1.2 V supplies) and 24.9 uW of logic, one column's logic and a sixteenth of the
-bank's. The logic figure comes from OpenROAD's power report on the stock flow's routed bank of 16
-columns, with its clock tree and extracted parasitics, at the activity of a 16-column 1x conversion.
-The whole bank draws 398 uW, 97 uW of it in the clock network. The power bench charges the whole
-bank's bias to one column.
+Column power at tt is 71.7 uW: 45.6 uW that the column's own transistors draw over one 1x
+conversion, 1.07 uW as its share of the blocks it shares, and 25.1 uW of logic, one column's logic
+and a sixteenth of the bank's. The bank's colbias, reference and three level shifters draw 17.0 uW,
+of which a column is charged a sixteenth, and the row's two level shifters and line drivers draw
+9.0 uW, of which a column is charged a 640th. The harness feeds the shared blocks through their own
+supply sources, so the power bench prints the own and shared parts apart (`own_uw`, `shared_uw`,
+`bank_uw`, `row_uw`). The logic figure comes from OpenROAD's power report on the stock flow's routed
+bank of 16 columns, with its clock tree and extracted parasitics, at the activity of a 16-column 1x
+conversion.
 
 ### Noise
 
 The comparator's noise is an estimate from `.noise` at the operating point after auto-zero, with the
 kT/C of x, y and the ramp added, because ngspice has no periodic noise analysis. At ff_hot it is made
-of the preamplifier (159 uV), the kT/C of x (175 uV) and y (80 uV), and the ramp (43 uV). Below
-400 kHz the held comparator's coupling from its later stages back to x reads as negative capacitance
-on the drawn core, so the capacitances are taken above it.
+of the preamplifier (135 uV), the kT/C of x (179 uV) and y (85 uV), and the ramp (43 uV), 244 uV in
+all. Below 400 kHz the held comparator's coupling from its later stages back to x reads as negative
+capacitance on the drawn core, so the capacitances are taken above it.
 
 ## Real-number model
 
@@ -216,21 +225,25 @@ The parameters of the CI run are:
 
 | parameter | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| soft reset slope S | 25.5 mV | 22.2 mV | 28.7 mV |
-| reset law against the short resets | 0.12 mV | 1.29 mV | 3.86 mV |
+| soft reset slope S | 25.6 mV | 22.3 mV | 28.7 mV |
+| reset law against the short resets | 0.10 mV | 1.38 mV | 3.79 mV |
 | rst feedthrough F | 31.7 mV | 26.4 mV | 38.0 mV |
 | pixel reset noise at pd | 303 uV | 266 uV | 346 uV |
-| column's rise while the 8x ramp runs | 2.04 mV | 1.80 mV | 2.32 mV |
-| ramp start delay, 1x and 8x | 17.6 ns, 8.2 ns | 18.0 ns, 9.8 ns | 18.1 ns, 7.4 ns |
-| ramp INL of the fitted law | 0.005 LSB | 0.008 LSB | 0.002 LSB |
-| residual offset, nominal | -0.26 mV | -0.58 mV | -0.20 mV |
-| hysteresis | 1.74 mV | 2.14 mV | 0.43 mV |
-| comparator noise | 206 uV | 188 uV | 253 uV |
-| delay at 8x, offset's share taken out | 143.2 ns | 153.5 ns | 140.4 ns |
-| delay exponent n | 0.306 | 0.275 | 0.295 |
+| column's rise while the 8x ramp runs | 2.01 mV | 1.77 mV | 2.29 mV |
+| ramp start delay, 1x and 8x | 17.4 ns, 8.2 ns | 17.7 ns, 9.8 ns | 18.0 ns, 7.4 ns |
+| ramp INL of the fitted law | 0.014 LSB | 0.014 LSB | 0.013 LSB |
+| residual offset, nominal | 0.19 mV | 0.03 mV | 0.35 mV |
+| hysteresis | 0.95 mV | 1.13 mV | -0.07 mV |
+| comparator noise | 209 uV | 182 uV | 244 uV |
+| delay at 8x, offset's share taken out | 113.8 ns | 118.1 ns | 113.4 ns |
+| delay exponent n | 0.252 | 0.250 | 0.236 |
 
-At tt the model gives codes 14, 51 and 87 for the column bench's three levels at 8x, the same codes
-as the column on transistors in the same run, so the agreement is 0, 0 and 0 counts. In CI the column
+The hysteresis that `cmp_offset` reads at ff_hot is masked by x's drift over its 100 us sweep at
+85 C, which moves the falling trip by more than the stage's hysteresis, so the figure there is not
+the decision stage's own.
+
+At tt the model's codes for the column bench's three levels at 8x differ from the column on
+transistors in the same run by 0, 0 and 1 counts. In CI the column
 on transistors runs beside the model only at tt, where the agreement is judged, because it takes
 about 7 minutes. `make model` compares the other corners as well.
 
@@ -265,15 +278,15 @@ the rest is mostly the spread of the estimate at 64 hits a code.
 ![Model histogram INL and DNL at 1x](model_histogram.png)
 
 The plot is generated by `doc/model_summary.py` from the `make model` run. CI runs the same bench
-with 16 hits a code, where the spread of the estimate is twice as large and the INL read 0.36, 0.37
-and 0.39 LSB at tt, ss_cold and ff_hot. The ramp law's own INL is under 0.01 LSB at every corner.
+with 16 hits a code, where the spread of the estimate is twice as large and the INL read 0.40, 0.79
+and 0.35 LSB at tt, ss_cold and ff_hot. The ramp law's own INL is under 0.01 LSB at every corner.
 
 ## Logic
 
 The bank's sequencer and counter and each column's synchroniser and capture are SystemVerilog
 (`rtl/`). The `logic` bench runs `tb/tb_logic.sv` in Icarus around the model with exact, noiseless
 parameters (`tb/logic_parameters.sv`), so each decision lands in a chosen clock cycle and the
-expected code is exact. It makes 540 checks in 11 cases:
+expected code is exact. It makes 498 checks in 11 cases, a number that follows L:
 
 | case | what is checked |
 | --- | --- |
@@ -282,7 +295,7 @@ expected code is exact. It makes 540 checks in 11 cases:
 | 8x, first counts | decisions at counts 0 to L+1 |
 | 8x, last counts | decisions in the last L counts of the convert give their codes, and overflow only past 127 |
 | 1x | codes 0, 1, 2, 255, 511, 512, 767, 1021, 1022 and 1023, underflow and overflow |
-| 1x, first and last counts | decisions at counts 0 to 31 and in the last 30 counts |
+| 1x, first and last counts | decisions at counts 0 to L+1 and in the last L counts |
 | pd with the clock stopped | clock stopped at count 60 of an 8x convert, pd raised: en, ramp_run, az, rst_in, sel_in and convert fall at once, captured codes hold |
 | restart after pd | 8x conversion with its wake after the stopped clock returns |
 | reset in convert | rst_n pulled low at count 500 of a 1x convert: controls fall at once, columns clear |
@@ -301,12 +314,12 @@ in its own session, at 100 MHz with a 5 % derate.
 
 | figure | value |
 | --- | --- |
-| failures of the logic bench | 0 of 540 checks |
+| failures of the logic bench | 0 of 498 checks |
 | unknown outputs after reset, RTL and netlist | 0 and 0 |
-| standard cells, fillers excluded | 1,679 cells, 26,766 um2 |
+| standard cells, fillers excluded | 1,709 cells, 27,138 um2 |
 | violations after detailed routing | 0 |
-| setup slack, slow and fast | 1.112 ns and 1.882 ns |
-| hold slack, slow and fast | 0.235 ns and 0.094 ns |
+| setup slack, slow and fast | 0.930 ns and 1.877 ns |
+| hold slack, slow and fast | 0.234 ns and 0.089 ns |
 | clock gating and latch checks, each corner | 33 and 33, none unchecked |
 
 The clock tree is built only on clk, the bank's gated clock and the 16 columns' capture clocks, with
@@ -355,57 +368,96 @@ outputs are high. A ramp left running stops between 1.07 V (ff_hot) and 1.48 V (
 
 | case | limit | tt | ss_cold | ff_hot | bench |
 | --- | --- | --- | --- | --- | --- |
-| peak x and lv gate stress, clock stopped in convert | 1.5 V | 1.25 V | 1.16 V | 1.36 V | runaway_clock |
-| peak x and lv gate stress, vdd lost in convert | 1.5 V | 1.24 V | 1.15 V | 1.36 V | runaway_vdd |
-| highest level shifter output without vdd | 0.3 V | 50 nV | 39 nV | 0.17 uV | runaway_vdd |
-| highest x of 16 comparators, ramp left running | 1.5 V | 1.17 V | 1.10 V | 1.23 V | ramp |
+| peak x and lv gate stress, clock stopped in convert | 1.5 V | 1.31 V | 1.20 V | 1.41 V | runaway_clock |
+| peak x and lv gate stress, vdd lost in convert | 1.5 V | 1.26 V | 1.16 V | 1.36 V | runaway_vdd |
+| highest level shifter output without vdd | 0.3 V | 28 nV | 24 nV | 92 nV | runaway_vdd |
+| highest x of 16 comparators, ramp left running | 1.5 V | 1.15 V | 1.09 V | 1.21 V | ramp |
 
-x itself stays at or below 1.23 V in every case. The rest of each figure is the gate stress of the
+x itself stays at or below 1.22 V in every case. The rest of each figure is the gate stress of the
 auto-zero devices while az switches. Before the az input was given empty tracks in the drawn core, its
 edge pulled azb 0.19 V below vss through 11 fF of coupling, and the clock-stopped case read 1.51 V at
 ff_hot.
 
 ## Device stress
 
-The `column` bench prints the peak gate and drain stress of the pixel's devices. The 3T pixel drives
-its reset and select gates to vdda with the bulk at vss, so their gates see the whole analog supply.
+rst and sel drive a row line of 640 pixels (40 banks of 16 columns at a 10 um pitch), modelled as the
+other pixels' reset and select gates on four pi sections of an estimated 1.2 kOhm and 1.2 pF of
+Metal2, with the column's own pixel at the far end. `rowdriver` turns a pre-pull-down on while its
+pull-up is still fully on, so the line is 74 to 93 mV below vdda before the pull-up's gate rises, and
+the line rises through the pull-up alone, so neither edge lifts it above vdda. A long diode holds the
+high line about 1.8 mV below vdda. The `column` bench prints the excess of each line over vdda at
+the driver and at the pixel as an own row (at most 0 mV), and the peak gate and drain stress of the
+pixel's devices. The 3T pixel drives its reset and select gates to vdda with the bulk at vss, so
+their gates see the whole analog supply.
 
 | device | tt | ss_cold | ff_hot | rating |
 | --- | --- | --- | --- | --- |
-| reset gate | 3.36 V | 3.05 V | 3.66 V | 3.3 V |
+| reset gate | 3.30 V | 3.00 V | 3.60 V | 3.3 V |
 | source follower gate | 3.21 V | 2.92 V | 3.49 V | 3.3 V |
-| select gate | 3.35 V | 3.04 V | 3.65 V | 3.3 V |
+| select gate | 3.30 V | 3.00 V | 3.60 V | 3.3 V |
 
-The reset and select gates exceed the 3.3 V rating at tt by the buffer's overshoot and at ff_hot by
-the supply, and the source follower's gate exceeds it at ff_hot. This is unmet, and it is forced by the
-3T pixel with its gates driven to vdda. The level shifters that drive those gates swing the whole of
-vdda, so their hv devices see 3.6 to 3.76 V at ff_hot in a block run outside CI. That is unmet as
-well and has the same cause, because a full-swing output at 3.6 V puts the whole supply across the
-gate of its output devices, and sg13_hv is the kit's highest-rated device.
+The reset and select gates exceed the kit's 3.3 V rating (process specification, HV-NMOS section,
+VGS at 27 C for L of at least 0.6 um) at ff_hot by the supply, and the reset gate exceeds it at tt by
+4 mV because the photodiode sits a few mV below vss when rst rises. The source follower's gate
+exceeds it at ff_hot. This is unmet, and it is forced by the 3T pixel with its gates driven to vdda.
+The level shifters and row drivers that drive those gates swing the whole of vdda, so in block runs
+outside CI at ff_hot the shifter's latch sees 4.01 V from gate to drain while its internal node
+undershoots to -0.41 V during a write, its output stage 3.72 V, and the row driver 3.70 V of gate
+stress. That is unmet as well.
+
+The bench does not show the row line's coupling from the array. In a block run at tt with every
+other column rising 0.5 V in 50 ns while sel is high, sel rises 27.6 mV above vdda at the driver and
+57.8 mV at the far end, which the 1.8 mV hold does not cover. This stands in `signoff/pending`.
 
 ## Drawn comparator
 
-The core is 156.2 um by 191.5 um (29,918 um2) and holds the comparator with its auto-zero switches,
-the 400 fF caps C1 and C2, the 4 pF hold cap and the preamplifier's pole caps. The input pair, the
-loads and bleeders, the mirrors and the decision pair are each common-centroid with dummies at both
-ends, and x and y are routed as mirror images next to the axis. `make layout` draws it, checks LU.b
-and the wide-metal spacing with the project's own script, and runs DRC, LVS and the extraction
-through `signoff/comparator.toml`. The largest distance from N+ diffusion to a substrate tie is
-10.95 um against 20 um.
+The comparator sums the column and the ramp onto x through two 400 fF caps. Its preamplifier is an
+nmos pair on a 12 uA tail whose pmos diodes are shunted by bleeders carrying 87 % of each branch and
+by a cross-coupled pair at three quarters of the diode's size, so the input devices' own output
+conductance sets a gain of about 20 (loop gain 19.8, 22.9 and 17.0 at tt, ss_cold and ff_hot on the
+schematic). Auto-zero shorts each gate to its own drain through a split switch whose midpoint is tied
+to the tail while az is open. The phases are break-before-make: the switches next to x and y open,
+and only then do the midpoint ties close, and on the way back the ties open before the switches
+close. The y side is the x side at twice the width and half the resistance, and both sides carry
+half-size dummies, so no device is trimmed to one extraction. The decision stage takes a 4:1 copy of
+each diode's current into a diode pair beside a 6 % stronger cross-coupled pair, and a post-amplifier
+with no tail copies each decision diode at about 1.7 times (3 uA a side at balance) into a mirror and
+an inverter.
+
+The core is 102.1 um by 135.4 um (13,824 um2), against 29,918 um2 for the first drawn core. The
+hold cap lies over the switch, input and tail rows, the pole caps over the loads, and C1 and C2 beside
+the array. The input pair and the decision pair are common-centroid with dummies, the bleeders and
+mirrors are mirrored about the axis, and x and y run as mirror images with two empty tracks beside
+them. `make layout` draws it, checks LU.b and the wide-metal spacing with the project's own script
+(the largest distance from N+ diffusion to a substrate tie is 8.73 um against 20 um), runs DRC, LVS
+and the extraction through `signoff/comparator.toml`, and prints the extracted wiring capacitance of
+each mirrored pair with `layout/pairs.py`, which fails when a judged pair differs by more than 5 %.
+
+| pair | wiring capacitance, extracted | difference |
+| --- | --- | --- |
+| x, y | 37.31 fF, 37.31 fF | 0.0 % |
+| d1, d2 | 28.16 fF, 28.49 fF | 1.1 % |
+| v1, v2 | 14.65 fF, 15.37 fF | 4.7 % |
+| o1, o2 | 3.88 fF, 3.88 fF | 0.0 % |
+| z1, z2 | 9.00 fF, 9.27 fF | 2.9 % |
+| m1, m2, printed and not judged | 12.27 fF, 13.15 fF | 6.7 % |
+
+m1 and m2 are the midpoints of the auto-zero switches, where the y side's devices are twice as wide.
+The bias reference pr couples into no output, and no d net couples into o1 or o2.
 
 Only the comparator is drawn, so a column's area is an estimate from the drawn core, the routed
 logic and the capacitors and devices of the schematic blocks, without their wiring:
 
 | part | area | basis |
 | --- | --- | --- |
-| comparator core | 29,918 um2 | drawn |
-| column logic and a sixteenth of the bank's | 1,673 um2 | 26,766 um2 of standard cells for the bank of 16 in the stock flow, over 16 |
+| comparator core | 13,824 um2 | drawn |
+| column logic and a sixteenth of the bank's | 1,696 um2 | 27,138 um2 of standard cells for the bank of 16 in the stock flow, over 16 |
 | column sink | about 400 um2 | five 4/4 um hv devices with spacing |
 | a sixteenth of the ramp | about 1,000 um2 | four 59.5 um cap_cmim squares (14,161 um2) and about 1,500 um2 of devices, over 16 |
 | a sixteenth of colbias | about 60 um2 | its 0.65 pF kick capacitor and devices, over 16 |
-| column, estimated | about 33,000 um2 | |
+| column, estimated | about 17,000 um2 | |
 
-The pixel and the row's level shifters belong to the array and its row drivers and are not counted.
+The pixel and the row's level shifters and drivers belong to the array and are not counted.
 
 ![Drawn comparator](comparator_layout.png)
 
