@@ -171,22 +171,24 @@ the 5 ns that the design review asked for. On the schematic it changed by 5.6 ns
 ### Mismatch
 
 `make mc` runs 200 seeded offset samples at tt on the extracted comparator and prints their summary
-with `doc/mc_summary.py` (run on 2026-12-25 with the comparator as committed, before the ramp's stop
-was raised and before the changes to the release and to colbias, none of which the offset bench
-contains).
+with `doc/mc_summary.py` (run on 2026-12-26 on the committed design, in the working tree).
 
 | figure | value |
 | --- | --- |
-| offset mean | -0.32 mV |
-| offset sigma | 1.00 mV |
-| mean minus and plus 3 sigma | -3.32 to 2.68 mV |
-| worst sample | -2.91 mV (sample 82) |
-| hysteresis | 1.01 to 2.82 mV, mean 1.77 mV, sigma 0.34 mV |
+| offset mean | 0.149 mV |
+| offset sigma | 0.393 mV |
+| mean minus and plus 3 sigma | -1.03 to 1.33 mV |
+| worst sample | -1.15 mV (sample 65) |
+| hysteresis | 0.61 to 1.47 mV, mean 0.95 mV, sigma 0.16 mV |
 | samples without hysteresis | 0 of 200 |
 
-The 3-sigma bound misses the 3 mV limit on the extracted core. CI's 30 samples read -3.86 to 2.78 mV.
-The same comparator read a sigma of 0.62 mV on the schematic, and the cause of the wider spread after
-extraction is not found (see the design notes).
+CI's 30 samples read -1.03 to 1.25 mV (mean 0.11 mV, sigma 0.38 mV), so both runs meet the
+specification's 3 mV and the 2.4 mV that the core is held to. Before the auto-zero drivers were widened, the
+schematic read a sigma of 0.36 mV over 30 samples, and with mismatch on one group of devices at a
+time (30 samples each, schematic) the column-referred sigma read 0.19 mV for the input pair, 0.18 mV for the auto-zero switches, 0.14 mV
+for the decision stage, 0.08 mV for the bias and 0.06 mV for the loads. Without mismatch the
+extracted core reads 0.19, 0.03 and 0.35 mV at tt, ss_cold and ff_hot, within 0.1 mV of its schematic
+at every corner (`extraction`, CI run).
 
 ### Power
 
@@ -265,15 +267,17 @@ codes with the pixel's reset noise and the comparator's noise, quantisation incl
 
 | corner | INL (LSB) | DNL (LSB) | dark rms (LSB) | dynamic range | model less transistors, 8x, three levels |
 | --- | --- | --- | --- | --- | --- |
-| tt | 0.21 | 0.22 | 0.58 | 64.6 dB | 0, 0, 0 |
-| ss_cold | 0.28 | 0.28 | 0.59 | 64.5 dB | 1, 0, 0 |
-| ff_hot | 0.22 | 0.23 | 0.67 | 63.4 dB | 0, 0, 0 |
+| tt | 0.18 | 0.27 | 0.60 | 64.2 dB | 0, 0, 1 |
+| ss_cold | 0.83 | 0.78 | 0.62 | 64.0 dB | 0, 0, 0 |
+| ff_hot | 0.22 | 0.31 | 0.61 | 64.0 dB | 0, 0, 0 |
 
-`make model` ran on a clean clone of the committed design on 2026-12-25 (12 minutes on three
-cores). With `compare=1` it also runs the column on transistors beside the model at ss_cold and
-ff_hot, where CI does not, and the agreement holds within one count at all three corners. The INL
-stays within 0.28 LSB. Its largest feature is a bow of about 0.2 LSB over the first 150 codes, and
-the rest is mostly the spread of the estimate at 64 hits a code.
+`make model` ran in the working tree on the committed design on 2026-12-26 (its first attempt, with
+the crossings and the level sweep sharing the cores, stopped at the bench's 30-minute limit and gave
+no figures). With `compare=1` it also runs the column on transistors beside the model at ss_cold and
+ff_hot, where CI does not, and the agreement holds within one count at all three corners. At ss_cold
+the INL of 0.83 LSB sits at the lowest code alone, whose DNL reads -0.78 LSB, and elsewhere the INL
+stays within about 0.2 LSB at every corner. The cause of the short lowest code at ss_cold was not
+analysed.
 
 ![Model histogram INL and DNL at 1x](model_histogram.png)
 
