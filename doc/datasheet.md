@@ -104,9 +104,10 @@ worst) and ff_hot (85 C, 3.6 V, 1.32 V, passives at their best).
 The model rows judge tt (agreement) and ff_hot (INL), and the logic and flow rows run once with no
 analog corner, so their values sit in the tt column.
 
-At 1x the `column_1x` bench converts the same three levels at tt with a code error of
--0.99 to -0.13 count (`make typ`, extracted comparator, run on 2026-12-25 before rst was moved to
-fall one cycle after az and before the kick in colbias became a pulse).
+At 1x the `column_1x` bench converts the same three levels with a code error of -0.39 to -0.04
+count at tt (`make typ` on a fresh clone with an empty HOME, 2026-12-26), 0.43 to 1.42 at ss_cold
+and -1.59 to -0.08 at ff_hot (`column_1x` at those corners, 2026-12-26), with one decision in every
+conversion.
 
 ![Three conversions at 8x](column_tt.png)
 
@@ -355,13 +356,14 @@ with the ramp's own supply left quiet.
 
 | tt | vbn peak | column shift | code | expected | code error |
 | --- | --- | --- | --- | --- | --- |
-| no step | 0.027 mV | -0.220 mV | 95 | 94.82 | 0.18 |
-| 10 mV step | 0.054 mV | 0.177 mV | 95 | 94.73 | 0.27 |
-| 10 mV step, kick node held at vdda | 1.39 mV | -0.099 mV | 95 | 94.57 | 0.43 |
+| no step | 0.001 mV | -0.169 mV | 95 | 94.84 | 0.16 |
+| 10 mV step | 0.052 mV | 0.227 mV | 95 | 94.75 | 0.25 |
+| 10 mV step, kick node held at vdda, earlier core | 1.39 mV | -0.099 mV | 95 | 94.57 | 0.43 |
 
-The step moves the expected code by 0.09 count, against 0.22 count with the kick node held at vdda.
-Both benches ran on 2026-12-25 with the circuits as committed and the extracted comparator. The last
-row is the same bench on colbias before the kick became a pulse.
+The step moves the expected code by 0.09 count. The first two rows come from `make supply` on
+2026-12-26 with the new comparator, its row drivers and L, in the working tree on the committed
+design. The last row is the same bench on 2026-12-25 with the earlier core and colbias before the
+kick became a pulse, where the step moved the expected code by 0.22 count.
 
 ## Power-down and wake
 
@@ -470,10 +472,9 @@ The picture is generated from the GDS by `layout/snapshot.py` (`make doc/compara
 ## Crossings
 
 `make crossings` runs each block's shortest bench at five crossings of the corners in
-`benches/crossings.toml`, once and outside CI (run on 2026-12-25, extracted comparator). The ramp
-bench ran before the ramp's stop was raised by about 90 mV, and the other benches after it. All of
-them ran before rst was moved to fall one cycle after az and before the kick in colbias became a
-pulse, and they were not rerun.
+`benches/crossings.toml`, once and outside CI (2026-12-26, extracted comparator, in the working tree
+on the committed design). Three of the ramp bench's runs (slow_cold, slow_hot and fast_hot_low)
+stopped at the bench's 30-minute limit while CI shared the cores, and were run again alone.
 
 | crossing | process, temperature, vdd, vdda, passives |
 | --- | --- |
@@ -485,22 +486,23 @@ pulse, and they were not rerun.
 
 | figure | limit | slow_cold | slow_hot | fast_hot_low | slow_cold_bcs | fast_hot_wcs |
 | --- | --- | --- | --- | --- | --- | --- |
-| code error at 8x, three levels (column) | within 2 counts | 0.24 to 1.13 | 2.53 to 2.67, missed | 0.39 to 0.59 | -0.13 to 0.18 | 0.32 to 0.82 |
+| code error at 8x, three levels (column) | within 2 counts | -0.07 to 0.30 | 1.46 to 2.12, missed | 0.37 to 0.98 | -0.31 to 0.07 | -0.04 to 0.70 |
 | decisions per conversion (column) | exactly 1 | 1 | 1 | 1 | 1 | 1 |
-| comparator delay at 8x (cmp_delay) | | 146.8 ns | 164.2 ns | 148.0 ns | 140.7 ns | 150.7 ns |
-| delay spread at 1x (cmp_delay) | under 10 ns | 1.89 | 3.15 | 5.46 | 1.88 | 5.89 |
-| auto-zero phase margin (az_loop) | at least 60 deg | 79.2 | 81.0 | 80.6 | 78.3 | 81.6 |
-| power-down current (pd) | within 100 nA | 0.51 | 4.80 | 55.2 | 0.51 | 68.6 |
-| ramp INL at 1x (ramp) | 0.49 mV | 0.149 to 0.203 over the five crossings | | | | |
+| rst and sel above vdda (column) | at most 0 mV | -1.89 | -1.65 | -1.39 | -1.89 | -1.78 |
+| comparator delay at 8x (cmp_delay) | | 115.7 ns | 132.0 ns | 120.6 ns | 112.8 ns | 119.4 ns |
+| delay spread at 1x (cmp_delay) | under 10 ns | 1.27 | 0.23 | 3.31 | 1.25 | 4.39 |
+| auto-zero phase margin (az_loop) | at least 60 deg | 67.9 | 78.0 | 79.0 | 68.3 | 78.3 |
+| power-down current (pd) | within 100 nA | 0.49 | 5.19 | 71.4 | 0.49 | 88.5 |
+| ramp INL at 1x (ramp) | 0.49 mV | 0.189 to 0.238 over the five crossings | | | | |
 
 Every row of the ramp bench is met at every crossing, all 16 comparators decide, and the highest x
-with the ramp left running is 1.20 V. The column misses the code error at slow_hot, where the
-comparator's delay at 8x is 164 ns, 21 ns above tt, so the latency that centres the three signed-off
-corners leaves the code about 2.6 counts high. This is unmet and stands in `signoff/pending`. Over
-every run at 8x (the three corners, the level sweep and the crossings) the code error spans -0.78 to
-2.67 counts, 3.45 counts of the 4 that the limit allows. One more count of latency at 8x would put
-it at -1.78 to 1.67 and meet the row everywhere with 0.2 count to spare, but it would miss the design
-review's quantisation target at tt (-1.41 to -0.50 against +-0.75), and it was not made.
+with the ramp left running is 1.23 V. The column misses the code error at slow_hot, where the
+comparator's delay at 8x is 132 ns, 17.5 ns above tt, so the latency that centres the three
+signed-off corners leaves the code up to 2.12 counts high. This is unmet and stands in
+`signoff/pending`. Releasing the 8x ramp on the falling edge would move every 8x code error by -0.5
+count and meet the crossing (0.96 to 1.62), but tt would then read -1.21 to -0.66, outside the design
+review's quantisation target of +-0.75, so it was not made. With the first drawn core the crossing
+read 2.53 to 2.67 counts.
 
 ## Planted faults
 
