@@ -149,7 +149,15 @@ integrating capacitor and the bias current.
 each corner (`levels`, extracted comparator, 2026-12-26, in the working tree on the committed
 design).
 
-LEVELS_TABLE
+| corner | expected codes | code error | worst |
+| --- | --- | --- | --- |
+| tt | 4.9 to 107.7 | -0.91 to 0.30 | -0.91 at code 4 |
+| ss_cold | 4.5 to 107.4 | -0.45 to 0.74 | 0.74 at code 95 |
+| ff_hot | 5.3 to 107.8 | -0.85 to 0.01 | -0.85 at code 107 |
+
+The worst code error over the levels and corners is -0.91 count at tt, against the limit of 2, and every
+conversion decides exactly once. The ff_hot sweep ran on its own beside the others, with the same
+bench and design.
 
 `make steps` stepped the middle level at tt and 8x over 12 levels 7 pA of photocurrent apart on the
 first drawn core (2026-12-25), with code errors from -0.41 to 0.50 count, within the design review's
