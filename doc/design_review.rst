@@ -96,8 +96,8 @@ Plan review
      - ``make steps``: the ``column`` bench at tt, 8x, with the middle level at 12 levels about 0.09
        count apart, on the extracted comparator. The errors span -0.41 to 0.50 count, within the
        review's +-0.75 count, with L at 16 cycles and the ramp released on the falling edge, on the
-       first drawn core. Not rerun on the new comparator, where L is 14 cycles on the rising edge and
-       the three column levels at tt read -0.71 to -0.16 count.
+       first drawn core. Rerun on the new comparator, with L at 14 cycles on the rising edge: -0.67
+       to 0.23 count.
    * - R12
      - With code = count - L, late crossings read as overflow and early ones wrapped.
      - moderate

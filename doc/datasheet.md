@@ -159,9 +159,10 @@ The worst code error over the levels and corners is -0.91 count at tt, against t
 conversion decides exactly once. The ff_hot sweep ran on its own beside the others, with the same
 bench and design.
 
-`make steps` stepped the middle level at tt and 8x over 12 levels 7 pA of photocurrent apart on the
-first drawn core (2026-12-25), with code errors from -0.41 to 0.50 count, within the design review's
-target of +-0.75 count at tt. It was not rerun on the new comparator.
+`make steps` steps the middle level at tt and 8x over 12 levels 7 pA of photocurrent apart, which
+spans 51.21 to 52.23 expected counts (`column`, extracted comparator, 2026-12-26). The codes read 51
+and 52, with code errors from -0.67 to 0.23 count, within the design review's target of +-0.75 count
+at tt.
 
 The comparator's delay at 8x changes by 4.4 ns over the three corners on the extracted core (114.5,
 118.5 and 114.1 ns), within the 5 ns that the design review asked for, where the first drawn core
@@ -525,9 +526,6 @@ must turn a passing item into a failing one.
 - The row line's rise above vdda when the whole array's columns move while sel is high (27.6 mV in a
   block run outside CI), which the column bench cannot show.
 - The stretch row of ramp INL at ff_hot (0.263 mV against 0.245 mV).
-- `make steps` was not rerun on the new comparator. It was started and stopped to leave the cores to
-  the other records before the end of the working session, so the quantisation figures in the code
-  error section come from the first drawn core.
 - The model's agreement at ss_cold and ff_hot in CI, where the column on transistors is not run
   beside it. `make model` runs it (0, 0, 0 counts at both).
 - Mismatch at ss_cold and ff_hot, and mismatch of the ramp and the bias.
