@@ -37,9 +37,14 @@ def offset_and_hysteresis(time, column, out, az):
     return 1e3 * (rise - reference), 1e3 * (rise - fall)
 
 
+def folder_figures(folder):
+    """Offset and hysteresis of the offset bench's run in a folder, in mV."""
+    table = wave.load(os.path.join(folder, "offset.txt"), ["col", "out", "az"])
+    return offset_and_hysteresis(table["time"], table["col"], table["out"], table["az"])
+
+
 def measure():
-    table = wave.load(os.path.join(wave.run_dir(), "offset.txt"), ["col", "out", "az"])
-    offset, hysteresis = offset_and_hysteresis(table["time"], table["col"], table["out"], table["az"])
+    offset, hysteresis = folder_figures(wave.run_dir())
     wave.emit("offset_mv", offset)
     wave.emit("hysteresis_mv", hysteresis)
 

@@ -24,9 +24,7 @@ def schematic_netlist(folder):
 
 
 def offset_of(folder):
-    table = wave.load(os.path.join(folder, "offset.txt"), ["col", "out", "az"])
-    offset, _ = cmp_offset.offset_and_hysteresis(table["time"], table["col"], table["out"], table["az"])
-    return offset
+    return cmp_offset.folder_figures(folder)[0]
 
 
 def delay_8x_of(folder):
