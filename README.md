@@ -39,8 +39,8 @@ extracted comparator with the schematic blocks, from the real-number model, or f
 | decisions per conversion | exactly 1 | 1 | 1 | 1 | column | extracted |
 | column drift during convert, 8x | 0.1 count, own row | 0.004 to 0.038 | -0.006 to 0.032 | 0.014 to 0.043 | column | extracted |
 | rst and sel above vdda, 640-pixel row line | at most 0 mV, own row | -1.83, -1.82 | -1.90, -1.89 | -1.79, -1.78 | column | extracted |
-| ramp INL, 1x, 10 to 90 % | 0.49 mV | 0.233 | 0.193 | 0.263 | ramp | extracted |
-| comparator delay spread, 1x | under 10 ns | 0.54 | 1.17 | 3.60 | cmp_delay | extracted |
+| ramp INL at 1x, 10 to 90 % of the 0.5 V swing (50 to 450 mV above its reset level) | 0.49 mV | 0.233 | 0.193 | 0.263 | ramp | extracted |
+| comparator delay spread at 1x, column falls of 25 to 475 mV | under 10 ns | 0.54 | 1.17 | 3.60 | cmp_delay | extracted |
 | comparator delay, 8x, mean of five levels | | 114.5 ns | 118.5 ns | 114.1 ns | cmp_delay | extracted |
 | comparator noise at the column | 300 uV rms (270, own row) | 209 | 182 | 244 | cmp_noise | extracted |
 | residual offset, mean and 3 sigma, 30 seeds | within 3 mV (2.4, own row) | -1.03 to 1.25 | | | cmp_offset | extracted |
@@ -56,6 +56,11 @@ extracted comparator with the schematic blocks, from the real-number model, or f
 | outputs unknown after reset | 0 | 0 | | | logic_reset | RTL and netlist |
 | violations after routing | 0 | 0 | | | flow | routed bank |
 | setup and hold slack, slow and fast, 5 % derate | at least 0 | 0.930 and 0.089 ns | | | flow | routed bank |
+
+The expected code is the column's fall from its level when az opens, over one count of the ramp's
+slope fitted on 10 to 90 % of its convert swing, so the ramp's release delay counts as code error.
+The ramp INL figures hold for one scene: the bank's 16 columns spread evenly from 30 to 530 mV below
+their reset level. A bank whose columns sit at one level bows the ramp more than this spread does.
 
 Every binding row of the specification is met. The one own row that is missed, the extracted 8x
 delay against the schematic's at ss_cold, stands in `signoff/pending` with the stress of the pixel's
