@@ -22,7 +22,7 @@ MC_SAMPLES ?= 200
 MODEL_HITS ?= 64
 MODEL_JOBS ?= 3
 CROSSINGS := benches/crossings.toml
-CROSSING_CORNERS ?= slow_cold,slow_hot,fast_hot_low,slow_cold_bcs,fast_hot_wcs
+CROSSING_CORNERS ?= slow_cold,slow_hot,fast_cold_high,fast_hot_low,slow_cold_bcs,fast_hot_wcs
 CROSSING_BENCHES ?= ramp cmp_delay az_loop pd column
 
 .PHONY: all rtl synth logic flow typ corners steps levels lag supply mc crossings layout model test signoff clean

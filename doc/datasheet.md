@@ -477,7 +477,7 @@ The picture is generated from the GDS by `layout/snapshot.py` (`make doc/compara
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench at five crossings of the corners in
+`make crossings` runs each block's shortest bench at six crossings of the corners in
 `benches/crossings.toml`, once and outside CI (2026-12-26, extracted comparator, in the working tree
 on the committed design). Three of the ramp bench's runs (slow_cold, slow_hot and fast_hot_low)
 stopped at the bench's 30-minute limit while CI shared the cores, and were run again alone.
@@ -486,29 +486,32 @@ stopped at the bench's 30-minute limit while CI shared the cores, and were run a
 | --- | --- |
 | slow_cold | ss, -20 C, 1.08 V, 3.0 V, typical |
 | slow_hot | ss, 85 C, 1.08 V, 3.0 V, typical |
+| fast_cold_high | ff, -20 C, 1.32 V, 3.6 V, typical |
 | fast_hot_low | ff, 85 C, 1.08 V, 3.0 V, typical |
 | slow_cold_bcs | ss, -20 C, 1.08 V, 3.0 V, best case |
 | fast_hot_wcs | ff, 85 C, 1.32 V, 3.6 V, worst case |
 
-| figure | limit | slow_cold | slow_hot | fast_hot_low | slow_cold_bcs | fast_hot_wcs |
-| --- | --- | --- | --- | --- | --- | --- |
-| code error at 8x, three levels (column) | within 2 counts | -0.07 to 0.30 | 1.46 to 2.12, missed | 0.37 to 0.98 | -0.31 to 0.07 | -0.04 to 0.70 |
-| decisions per conversion (column) | exactly 1 | 1 | 1 | 1 | 1 | 1 |
-| rst and sel above vdda (column) | at most 0 mV | -1.89 | -1.65 | -1.39 | -1.89 | -1.78 |
-| comparator delay at 8x (cmp_delay) | | 115.7 ns | 132.0 ns | 120.6 ns | 112.8 ns | 119.4 ns |
-| delay spread at 1x, column falls of 25 to 475 mV (cmp_delay) | under 10 ns | 1.27 | 0.23 | 3.31 | 1.25 | 4.39 |
-| auto-zero phase margin (az_loop) | at least 60 deg | 67.9 | 78.0 | 79.0 | 68.3 | 78.3 |
-| power-down current (pd) | within 100 nA | 0.49 | 5.19 | 71.4 | 0.49 | 88.5 |
-| ramp INL at 1x, 10 to 90 % of the 0.5 V swing (ramp) | 0.49 mV | 0.189 to 0.238 over the five crossings | | | | |
+| figure | limit | slow_cold | slow_hot | fast_cold_high | fast_hot_low | slow_cold_bcs | fast_hot_wcs |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| code error at 8x, three levels (column) | within 2 counts | -0.07 to 0.30 | 1.46 to 2.12, missed | -2.28 to -1.50, missed | 0.37 to 0.98 | -0.31 to 0.07 | -0.04 to 0.70 |
+| decisions per conversion (column) | exactly 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| rst and sel above vdda (column) | at most 0 mV | -1.89 | -1.65 | -2.10 | -1.39 | -1.89 | -1.78 |
+| comparator delay at 8x (cmp_delay) | | 115.7 ns | 132.0 ns | 99.8 ns | 120.6 ns | 112.8 ns | 119.4 ns |
+| delay spread at 1x, column falls of 25 to 475 mV (cmp_delay) | under 10 ns | 1.27 | 0.23 | 1.77 | 3.31 | 1.25 | 4.39 |
+| auto-zero phase margin (az_loop) | at least 60 deg | 67.9 | 78.0 | not run | 79.0 | 68.3 | 78.3 |
+| power-down current (pd) | within 100 nA | 0.49 | 5.19 | not run | 71.4 | 0.49 | 88.5 |
+| ramp INL at 1x, 10 to 90 % of the 0.5 V swing (ramp) | 0.49 mV | 0.189 to 0.238 over five crossings, not run at fast_cold_high | | | | | |
 
 Every row of the ramp bench is met at every crossing, all 16 comparators decide, and the highest x
-with the ramp left running is 1.23 V. The column misses the code error at slow_hot, where the
-comparator's delay at 8x is 132 ns, 17.5 ns above tt, so the latency that centres the three
-signed-off corners leaves the code up to 2.12 counts high. This is unmet and stands in
-`signoff/pending`. Releasing the 8x ramp on the falling edge would move every 8x code error by -0.5
-count and meet the crossing (0.96 to 1.62), but tt would then read -1.21 to -0.66, outside the design
-review's quantisation target of +-0.75, so it was not made. With the first drawn core the crossing
-read 2.53 to 2.67 counts.
+with the ramp left running is 1.23 V. The column misses the code error at both ends of the
+comparator's delay. At slow_hot the delay at 8x is 132.0 ns and the code reads up to 2.12 counts
+high, and at fast_cold_high the delay is 99.8 ns and the code reads down to -2.28 counts. The
+latency is fixed, so the time from the convert edge to the decision must change by less than about
+three counts over the stated ranges, and today it changes by more than four. Moving L or the release
+edge only moves the miss from one end to the other. Both crossings are unmet and stand in
+`signoff/pending`. The fast_cold_high figures come from the `column` and `cmp_delay` benches alone
+(2026-12-26, extracted comparator, on the committed design), and the other benches were not run
+there.
 
 ## Planted faults
 
@@ -527,6 +530,8 @@ must turn a passing item into a failing one.
 - The extracted comparator's 8x delay against its schematic's at ss_cold (missed: 11.29 ns against
   10 ns, after four recorded attempts).
 - The code error at the slow and hot crossing (missed: 1.46 to 2.12 counts against 2).
+- The code error at the fast and cold crossing with both supplies high (missed: -2.28 to -1.50 counts
+  against 2).
 - The pixel's gates above the kit's 3.3 V rating at ff_hot (3.60 V) and by 4 mV at tt, and the level
   shifters' and row drivers' gate stress at ff_hot (unmet, forced by the 3T pixel's gates at vdda).
 - The row line's rise above vdda when the whole array's columns move while sel is high (27.6 mV in a

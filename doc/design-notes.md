@@ -457,6 +457,14 @@ review's quantisation target at tt (-1.41 to -0.50 against +-0.75) and leaves 0.
 The real cure is a delay that changes less over the corners, on which four schematic attempts are
 recorded above, so the crossing stands in `signoff/pending` with its figure.
 
+**Code error of -2.28 counts at the fast and cold crossing.** The crossings paired fast devices only
+with 85 C, so the other end of the delay was never run. At ff, -20 C, 1.32 V and 3.6 V the column
+read -2.28 to -1.50 counts (`column`, extracted comparator), with the comparator's 8x delay at
+99.8 ns against 132.0 ns at slow_hot (`cmp_delay`). A diagnostic deck of the release path (boundary
+buffer, level shifter, the ramp's inverter and reset switch) put the ramp's start 6.4 ns after the
+convert edge there and 11.6 ns at slow_hot, almost all of it in the level shifter's slow rise
+through its weak pmos load. The crossing is now in `benches/crossings.toml`.
+
 ## Model
 
 **Reset level after a dark frame 11 mV off.** The first pixel law started the soft reset from the
