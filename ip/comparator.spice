@@ -102,19 +102,19 @@ XDN3 y azb y vss sg13_lv_nmos w=1u l=0.13u
 XDP3 y azp y vdd sg13_lv_pmos w=1u l=0.13u
 
 * decision stage
-XMM1 v1 d1 vl vdd sg13_lv_pmos w=4u l=6u ng=4           $ 4:1 copy of the diode, area for matching
-XMM2 v2 d2 vl vdd sg13_lv_pmos w=4u l=6u ng=4
-XMO1 v1 v1 ds vss sg13_lv_nmos w=2.4u l=8u              $ long, so their mismatch is small against the copied current
-XMO2 v2 v2 ds vss sg13_lv_nmos w=2.4u l=8u
-XMH1 v1 v2 ds vss sg13_lv_nmos w=2.55u l=8u             $ 6 % stronger than the diodes, hysteresis kept at ff and 85 C
-XMH2 v2 v1 ds vss sg13_lv_nmos w=2.55u l=8u
+XMM1 v1 d1 vl vdd sg13_lv_pmos w=4u l=3u ng=4           $ 8:1 copy of the diode, light on d1, strong into the latch
+XMM2 v2 d2 vl vdd sg13_lv_pmos w=4u l=3u ng=4
+XMO1 v1 v1 ds vss sg13_lv_nmos w=1.2u l=4u              $ small gates for a fast latch
+XMO2 v2 v2 ds vss sg13_lv_nmos w=1.2u l=4u
+XMH1 v1 v2 ds vss sg13_lv_nmos w=1.32u l=4u             $ 10 % stronger than the diodes, since 4 um devices lose more to their own conductance
+XMH2 v2 v1 ds vss sg13_lv_nmos w=1.32u l=4u
 XMD1 ds en vss vss sg13_lv_nmos w=2u l=0.5u             $ cut of the decision stage
 XMP1 v1 enb vss vss sg13_lv_nmos w=0.3u l=0.5u          $ clears the latch in power-down
 XMP2 v2 enb vss vss sg13_lv_nmos w=0.3u l=0.5u
 
-* Post-amplifier. Each input device copies its side's decision diode at
-* about 1.7 times, so the stage needs no tail and works from the decision
-* stage's low output level at every corner, 3 uA a side at balance.
+* Post-amplifier. Each input device copies its side's decision diode at a
+* width-to-length ratio 1.7 times larger, so the stage needs no tail and
+* works from the decision stage's low output level at every corner.
 XMA1 o1 v1 ta vss sg13_lv_nmos w=0.5u l=1u
 XMA2 o2 v2 ta vss sg13_lv_nmos w=0.5u l=1u
 XMA3 o2 o2 vdd vdd sg13_lv_pmos w=1u l=0.5u

@@ -93,9 +93,10 @@ RES_MARGIN = 0.6
 TOP_WIDTH = 1.8
 SHIELD_MARGIN = 0.6
 
-# o1 also drives the output inverter, so o2's track in its top band is drawn this
-# much longer, away from the axis, to give the pair equal wiring after extraction
-LENGTHEN = {"o2": 3.0}
+# Tracks drawn this much longer in their top band, away from the axis, to give
+# each pair equal wiring after extraction. o1 also drives the output inverter,
+# and v2 carries about 0.5 fF more wiring than v1 with the decision pair's sizes.
+LENGTHEN = {"o2": 3.0, "v1": 6.0}
 
 # x joins two small MIMs whose plate edges add less fringe than the hold cap's
 # edge adds to y. Its strap and its link to the island lie over a vss shield,
