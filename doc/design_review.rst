@@ -161,6 +161,12 @@ Later cases
      - The column captures the slope with the count and takes the latency from it.
      - ``logic`` bench checks that every column's outputs hold from the end of a conversion to the
        next convert, across a change of slope, pd in convert and reset in convert.
+   * - L6
+     - The 8x code error read -2.28 counts at ff, -20 C, 1.32 V and 3.6 V, because the delay changed
+       32 ns over the stated ranges.
+     - serious
+     - Faster decision stage, latency re-centred.
+     - ``make crossings``, ``column`` at fast_cold_high and slow_hot.
 
 Review of the schematic column
 ------------------------------

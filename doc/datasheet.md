@@ -58,10 +58,11 @@ that CI does not run are listed under Crossings.
 | convert | 128 + L counts at 8x, 1024 + L at 1x | ramp and counter run, each column captures at its first synchronised decision |
 | done | until the next start | code, valid and the flags are held |
 
-L is 14 counts at 8x, with the ramp released on the rising clock edge, and 22 counts at 1x, with the
-ramp released on the falling edge half a cycle before the count starts. Both were set from the
-extracted comparator's delay in the `column` bench at tt, ss_cold and ff_hot and the `column_1x`
-bench at tt, and the release edge at 8x centres the code error over the three corners. The wake is long enough for the bank's bias
+L is 9 counts at 8x, with the ramp released on the rising clock edge, and 13 counts at 1x, with the
+ramp released on the falling edge half a cycle before the count starts. The 8x latency was set from
+the extracted comparator in the `column` bench at tt, ss_cold, ff_hot and the crossings
+fast_cold_high and slow_hot, so that the 8x code error is centred over the stated ranges, and the 1x
+latency from the `column_1x` bench at tt, ss_cold and ff_hot. The wake is long enough for the bank's bias
 to settle from a reference that arrives 2 us after pd falls and for y to settle within 0.1 mV.
 
 ## Performance
@@ -109,10 +110,9 @@ their reset level. A bank whose columns sit at one level bows the ramp more than
 The model rows judge tt (agreement) and ff_hot (INL), and the logic and flow rows run once with no
 analog corner, so their values sit in the tt column.
 
-At 1x the `column_1x` bench converts the same three levels with a code error of -0.39 to -0.04
-count at tt (`make typ` on a fresh clone with an empty HOME, 2026-12-26), 0.43 to 1.42 at ss_cold
-and -1.59 to -0.08 at ff_hot (`column_1x` at those corners, 2026-12-26), with one decision in every
-conversion.
+At 1x the `column_1x` bench converts the same three levels with a code error of -0.36 to -0.04
+count at tt, 0.43 to 0.59 at ss_cold and -1.56 to -1.08 at ff_hot (`column_1x` at each corner,
+2026-12-26, in the working tree on the committed design), with one decision in every conversion.
 
 ![Three conversions at 8x](column_tt.png)
 
@@ -181,11 +181,11 @@ with `doc/mc_summary.py` (run on 2026-12-26 on the committed design, in the work
 
 | figure | value |
 | --- | --- |
-| offset mean | 0.149 mV |
-| offset sigma | 0.393 mV |
-| mean minus and plus 3 sigma | -1.03 to 1.33 mV |
-| worst sample | -1.15 mV (sample 65) |
-| hysteresis | 0.61 to 1.47 mV, mean 0.95 mV, sigma 0.16 mV |
+| offset mean | 0.152 mV |
+| offset sigma | 0.476 mV |
+| mean minus and plus 3 sigma | -1.28 to 1.58 mV |
+| worst sample | 1.22 mV (sample 186) |
+| hysteresis | 0.28 to 1.71 mV, mean 0.96 mV, sigma 0.27 mV |
 | samples without hysteresis | 0 of 200 |
 
 CI's 30 samples read -1.03 to 1.25 mV (mean 0.11 mV, sigma 0.38 mV), so both runs meet the
@@ -273,17 +273,16 @@ codes with the pixel's reset noise and the comparator's noise, quantisation incl
 
 | corner | INL (LSB) | DNL (LSB) | dark rms (LSB) | dynamic range | model less transistors, 8x, three levels |
 | --- | --- | --- | --- | --- | --- |
-| tt | 0.18 | 0.27 | 0.60 | 64.2 dB | 0, 0, 1 |
-| ss_cold | 0.83 | 0.78 | 0.62 | 64.0 dB | 0, 0, 0 |
-| ff_hot | 0.22 | 0.31 | 0.61 | 64.0 dB | 0, 0, 0 |
+| tt | 0.18 | 0.27 | 0.64 | 63.7 dB | 0, 0, 1 |
+| ss_cold | 0.54 | 0.58 | 0.58 | 64.6 dB | 0, 0, 0 |
+| ff_hot | 0.21 | 0.25 | 0.65 | 63.5 dB | 0, 0, 1 |
 
-`make model` ran in the working tree on the committed design on 2026-12-26 (its first attempt, with
-the crossings and the level sweep sharing the cores, stopped at the bench's 30-minute limit and gave
-no figures). With `compare=1` it also runs the column on transistors beside the model at ss_cold and
-ff_hot, where CI does not, and the agreement holds within one count at all three corners. At ss_cold
-the INL of 0.83 LSB sits at the lowest code alone, whose DNL reads -0.78 LSB, and elsewhere the INL
-stays within about 0.2 LSB at every corner. The cause of the short lowest code at ss_cold was not
-analysed.
+`make model` ran in the working tree on the committed design on 2026-12-26, with the crossings
+sharing the cores. With `compare=1` it also runs the column on transistors beside the model at
+ss_cold and ff_hot, where CI does not, and the agreement holds within one count at all three corners.
+At ss_cold the INL of 0.54 LSB sits at the lowest code alone, whose DNL reads -0.58 LSB, and elsewhere
+the INL stays within about 0.2 LSB at every corner. The cause of the short lowest code at ss_cold was
+not analysed.
 
 ![Model histogram INL and DNL at 1x](model_histogram.png)
 
@@ -296,7 +295,7 @@ and 0.35 LSB at tt, ss_cold and ff_hot. The ramp law's own INL is under 0.01 LSB
 The bank's sequencer and counter and each column's synchroniser and capture are SystemVerilog
 (`rtl/`). The `logic` bench runs `tb/tb_logic.sv` in Icarus around the model with exact, noiseless
 parameters (`tb/logic_parameters.sv`), so each decision lands in a chosen clock cycle and the
-expected code is exact. It makes 498 checks in 11 cases, a number that follows L:
+expected code is exact. It makes 414 checks in 11 cases, a number that follows L:
 
 | case | what is checked |
 | --- | --- |
@@ -324,7 +323,7 @@ in its own session, at 100 MHz with a 5 % derate.
 
 | figure | value |
 | --- | --- |
-| failures of the logic bench | 0 of 498 checks |
+| failures of the logic bench | 0 of 414 checks |
 | unknown outputs after reset, RTL and netlist | 0 and 0 |
 | standard cells, fillers excluded | 1,709 cells, 27,138 um2 |
 | violations after detailed routing | 0 |
@@ -362,13 +361,12 @@ with the ramp's own supply left quiet.
 
 | tt | vbn peak | column shift | code | expected | code error |
 | --- | --- | --- | --- | --- | --- |
-| no step | 0.001 mV | -0.169 mV | 95 | 94.84 | 0.16 |
-| 10 mV step | 0.052 mV | 0.227 mV | 95 | 94.75 | 0.25 |
+| no step | 0.001 mV | -0.188 mV | 95 | 94.84 | 0.16 |
+| 10 mV step | 0.052 mV | 0.208 mV | 95 | 94.75 | 0.25 |
 | 10 mV step, kick node held at vdda, earlier core | 1.39 mV | -0.099 mV | 95 | 94.57 | 0.43 |
 
 The step moves the expected code by 0.09 count. The first two rows come from `make supply` on
-2026-12-26 with the new comparator, its row drivers and L, in the working tree on the committed
-design. The last row is the same bench on 2026-12-25 with the earlier core and colbias before the
+2026-12-26 in the working tree on the committed design. The last row is the same bench on 2026-12-25 with the earlier core and colbias before the
 kick became a pulse, where the step moved the expected code by 0.22 count.
 
 ## Power-down and wake
@@ -431,10 +429,10 @@ schematic). Auto-zero shorts each gate to its own drain through a split switch w
 to the tail while az is open. The phases are break-before-make: the switches next to x and y open,
 and only then do the midpoint ties close, and on the way back the ties open before the switches
 close. The y side is the x side at twice the width and half the resistance, and both sides carry
-half-size dummies, so no device is trimmed to one extraction. The decision stage takes a 4:1 copy of
-each diode's current into a diode pair beside a 6 % stronger cross-coupled pair, and a post-amplifier
-with no tail copies each decision diode at about 1.7 times (3 uA a side at balance) into a mirror and
-an inverter.
+half-size dummies, so no device is trimmed to one extraction. The decision stage takes an 8:1 copy
+of each diode's current into a pair of 1.2/4 um diodes beside a 10 % stronger cross-coupled pair, and
+a post-amplifier with no tail copies each decision diode at a width-to-length ratio 1.7 times larger
+into a mirror and an inverter.
 
 The core is 102.1 um by 135.4 um (13,824 um2), against 29,918 um2 for the first drawn core. The
 hold cap lies over the switch, input and tail rows, the pole caps over the loads, and C1 and C2 beside
@@ -479,8 +477,7 @@ The picture is generated from the GDS by `layout/snapshot.py` (`make doc/compara
 
 `make crossings` runs each block's shortest bench at six crossings of the corners in
 `benches/crossings.toml`, once and outside CI (2026-12-26, extracted comparator, in the working tree
-on the committed design). Three of the ramp bench's runs (slow_cold, slow_hot and fast_hot_low)
-stopped at the bench's 30-minute limit while CI shared the cores, and were run again alone.
+on the committed design, with the other sweeps sharing the cores).
 
 | crossing | process, temperature, vdd, vdda, passives |
 | --- | --- |
@@ -493,25 +490,25 @@ stopped at the bench's 30-minute limit while CI shared the cores, and were run a
 
 | figure | limit | slow_cold | slow_hot | fast_cold_high | fast_hot_low | slow_cold_bcs | fast_hot_wcs |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| code error at 8x, three levels (column) | within 2 counts | -0.07 to 0.30 | 1.46 to 2.12, missed | -2.28 to -1.50, missed | 0.37 to 0.98 | -0.31 to 0.07 | -0.04 to 0.70 |
+| code error at 8x, three levels (column) | within 2 counts | -0.07 to 0.30 | 1.12 to 1.48 | -1.62 to -1.29 | -0.02 to 0.37 | -0.31 to 0.07 | -0.30 to 0.08 |
 | decisions per conversion (column) | exactly 1 | 1 | 1 | 1 | 1 | 1 | 1 |
 | rst and sel above vdda (column) | at most 0 mV | -1.89 | -1.65 | -2.10 | -1.39 | -1.89 | -1.78 |
-| comparator delay at 8x (cmp_delay) | | 115.7 ns | 132.0 ns | 99.8 ns | 120.6 ns | 112.8 ns | 119.4 ns |
-| delay spread at 1x, column falls of 25 to 475 mV (cmp_delay) | under 10 ns | 1.27 | 0.23 | 1.77 | 3.31 | 1.25 | 4.39 |
-| auto-zero phase margin (az_loop) | at least 60 deg | 67.9 | 78.0 | not run | 79.0 | 68.3 | 78.3 |
-| power-down current (pd) | within 100 nA | 0.49 | 5.19 | not run | 71.4 | 0.49 | 88.5 |
-| ramp INL at 1x, 10 to 90 % of the 0.5 V swing (ramp) | 0.49 mV | 0.189 to 0.238 over five crossings, not run at fast_cold_high | | | | | |
+| comparator delay at 8x (cmp_delay) | | 66.0 ns | 73.5 ns | 56.1 ns | 65.9 ns | 64.2 ns | 64.7 ns |
+| delay spread at 1x, column falls of 25 to 475 mV (cmp_delay) | under 10 ns | 1.20 | 0.26 | 1.82 | 3.34 | 1.19 | 4.46 |
+| auto-zero phase margin (az_loop) | at least 60 deg | 72.4 | 82.1 | 75.6 | 83.0 | 72.8 | 82.5 |
+| power-down current (pd) | within 100 nA | 0.49 | 5.19 | 7.84 | 71.4 | 0.49 | 88.5 |
+| ramp INL at 1x, 10 to 90 % of the 0.5 V swing (ramp) | 0.49 mV | 0.206 | 0.188 | 0.262 | 0.237 | 0.220 | 0.230 |
+| highest x with the ramp left running (ramp) | 1.5 V | 1.08 V | 0.99 V | 1.29 V | 0.99 V | 1.07 V | 1.22 V |
 
-Every row of the ramp bench is met at every crossing, all 16 comparators decide, and the highest x
-with the ramp left running is 1.23 V. The column misses the code error at both ends of the
-comparator's delay. At slow_hot the delay at 8x is 132.0 ns and the code reads up to 2.12 counts
-high, and at fast_cold_high the delay is 99.8 ns and the code reads down to -2.28 counts. The
-latency is fixed, so the time from the convert edge to the decision must change by less than about
-three counts over the stated ranges, and today it changes by more than four. Moving L or the release
-edge only moves the miss from one end to the other. Both crossings are unmet and stand in
-`signoff/pending`. The fast_cold_high figures come from the `column` and `cmp_delay` benches alone
-(2026-12-26, extracted comparator, on the committed design), and the other benches were not run
-there.
+Every row is met at every crossing, and all 16 comparators of the ramp bench decide at both slopes.
+The comparator's 8x delay changes by 17.4 ns over the crossings, from 56.1 ns at fast_cold_high to
+73.5 ns at slow_hot, and the ramp's release adds 5.2 ns more at slow_hot than at fast_cold_high, so
+the code error at 8x sits between -1.62 counts at the fast, cold end and 1.48 counts at the slow, hot
+end. Three levels do not show the whole quantisation. A diagnostic script (not committed) timed each
+decision from the convert edge in the same runs: before quantisation the error reads -0.73 to -0.77
+count at fast_cold_high and 1.52 to 1.56 counts at slow_hot, so a level anywhere in the range reads
+between -1.77 and 1.56 counts at these crossings. The stretch row of ramp INL (0.245 mV) is missed at
+fast_cold_high (0.262 mV), as it is at ff_hot.
 
 ## Planted faults
 

@@ -465,6 +465,40 @@ buffer, level shifter, the ramp's inverter and reset switch) put the ramp's star
 convert edge there and 11.6 ns at slow_hot, almost all of it in the level shifter's slow rise
 through its weak pmos load. The crossing is now in `benches/crossings.toml`.
 
+## Delay over the stated ranges
+
+The figures below come from a diagnostic copy of the comparator alone on a linear 8x ramp, on the
+schematic at tt, ss_cold, ff_hot and the crossings fast_cold_high and slow_hot, unless a bench is
+named. The diagnostic decks were scratch copies and are not committed.
+
+**8x delay changing by 32 ns over the stated ranges.** The preamplifier's outputs crossed 40.5 to
+51.1 ns after the ramp met the column, the decision stage took 47.0 to 62.1 ns more and the
+post-amplifier 5.6 to 7.1 ns, 93.0 ns at fast_cold_high and 120.6 ns at slow_hot in all. The decision
+stage integrated the mirrored current on 2.4/8 um gates before it regenerated, and its time grew with
+temperature and with slow devices. The supplies moved the preamplifier's share by about 3 ns. The
+decision devices are now 1.2/4 um with a cross-coupled excess of 10 %, since 4 um devices lose more
+of the excess to their own conductance, and the mirrors copy the diode 8:1 at half their former gate
+area. The delay reads 50.4 to 64.9 ns on the schematic.
+
+**Recorded attempts on the delay.** The 1.2/4 um pair at a 6 % excess on the old 4:1 mirror read 70.4
+to 90.2 ns. A 0.6/2 um pair read 60.8 to 77.6 ns, with the nominal hysteresis at tt down from 0.86
+to 0.51 mV (`cmp_offset` without mismatch). A 0.85/2.8 um pair on the 8:1 mirror read 45.3 to
+58.2 ns with 0.63 mV of hysteresis at tt. Neither was kept, so that the hysteresis stays near its
+former value. Mirrors at a quarter of their area halved the preamplifier's share, but its noise at
+ff_hot rose to 268 uV (`cmp_noise`, schematic), against the 270 uV that the core is held to. Larger
+pole caps on the 8:1 mirror (6 and 8 um) widened the change to 16.6 and 18.8 ns, because the
+preamplifier's conductance, not its capacitance, moves over the corners. Loads at 0.5/3 um, at the
+mirror's length, left the decision stage's share as it was and raised the noise to 272 uV.
+
+**Ramp released 5.2 ns later at slow_hot than at fast_cold_high.** The release follows the level
+shifter's output, whose latch side b rises through the 0.3/3 um load, 3.9 ns after the input at
+fast_cold_high and 9.0 ns at slow_hot. Loads of 0.3/1 um with 12 um pull-downs brought the release to
+4.1 to 6.4 ns, but with vdd lost at ss_cold the ramp_run shifter then stayed high (`runaway_vdd`): its
+release device, whose gate holds about 0.76 V there, could not pull b past the stronger load. Loads of
+0.3/1.5 um with 8 um pull-downs, and release devices of 20 and 30 um, failed in the same way. A lower
+threshold on the output inverter gave 5.3 to 9.8 ns. The shifter is unchanged. Note that even the
+unchanged shifter holds b near 2.2 V for about 0.4 us in that case before it flips.
+
 ## Model
 
 **Reset level after a dark frame 11 mV off.** The first pixel law started the soft reset from the
