@@ -434,7 +434,7 @@ of each diode's current into a pair of 1.2/4 um diodes beside a 10 % stronger cr
 a post-amplifier with no tail copies each decision diode at a width-to-length ratio 1.7 times larger
 into a mirror and an inverter.
 
-The core is 102.1 um by 135.4 um (13,824 um2), against 29,918 um2 for the first drawn core. The
+The core is 102.1 um by 134.2 um (13,698 um2), against 29,918 um2 for the first drawn core. The
 hold cap lies over the switch, input and tail rows, the pole caps over the loads, and C1 and C2 beside
 the array. The input pair and the decision pair are common-centroid with dummies, the bleeders and
 mirrors are mirrored about the axis, and x and y run as mirror images with two empty tracks beside
@@ -446,9 +446,9 @@ each mirrored pair with `layout/pairs.py`, which fails when a judged pair differ
 | pair | wiring capacitance, extracted | difference |
 | --- | --- | --- |
 | x, y | 37.31 fF, 37.31 fF | 0.0 % |
-| d1, d2 | 28.16 fF, 28.49 fF | 1.1 % |
-| v1, v2 | 14.65 fF, 15.37 fF | 4.7 % |
-| o1, o2 | 3.88 fF, 3.88 fF | 0.0 % |
+| d1, d2 | 24.66 fF, 24.97 fF | 1.3 % |
+| v1, v2 | 9.55 fF, 9.64 fF | 0.9 % |
+| o1, o2 | 3.98 fF, 3.88 fF | 2.6 % |
 | z1, z2 | 9.00 fF, 9.27 fF | 2.9 % |
 | m1, m2, printed and not judged | 12.27 fF, 13.15 fF | 6.7 % |
 
@@ -460,7 +460,7 @@ logic and the capacitors and devices of the schematic blocks, without their wiri
 
 | part | area | basis |
 | --- | --- | --- |
-| comparator core | 13,824 um2 | drawn |
+| comparator core | 13,698 um2 | drawn |
 | column logic and a sixteenth of the bank's | 1,696 um2 | 27,138 um2 of standard cells for the bank of 16 in the stock flow, over 16 |
 | column sink | about 400 um2 | five 4/4 um hv devices with spacing |
 | a sixteenth of the ramp | about 1,000 um2 | four 59.5 um cap_cmim squares (14,161 um2) and about 1,500 um2 of devices, over 16 |
