@@ -62,13 +62,14 @@ slope fitted on 10 to 90 % of its convert swing, so the ramp's release delay cou
 The ramp INL figures hold for one scene: the bank's 16 columns spread evenly from 30 to 530 mV below
 their reset level. A bank whose columns sit at one level bows the ramp more than this spread does.
 
-Every binding row of the specification is met at the three corners. The code error at 8x fails at
-two crossings of the stated ranges that CI does not run: -2.28 to -1.50 counts at ff, -20 C, 1.32 V
-and 3.6 V, and 1.46 to 2.12 counts at ss, 85 C, 1.08 V and 3.0 V (`make crossings`, column bench,
-extracted comparator). The one own row that is missed at the corners, the extracted 8x
-delay against the schematic's at ss_cold, stands in `signoff/pending` with the stress of the pixel's
-gates and the level shifters, which the 3T pixel forces at vdda of 3.6 V. `signoff run
-signoff/comparator.toml`, the drawn core's own configuration, ends SIGNOFF PASS.
+Every binding row of the specification is met at the three corners. `make crossings` runs the
+column, ramp, delay, auto-zero loop and power-down benches outside CI at six crossings of the stated
+ranges (extracted comparator, 2026-12-26). Every binding and own row that they print is met there, and the 8x code
+error reads -1.62 counts at its fast end (ff, -20 C, 1.32 V, 3.6 V) and 1.48 counts at its slow end
+(ss, 85 C, 1.08 V, 3.0 V). The stretch row of ramp INL is missed at ff, -20 C (0.262 mV against
+0.245 mV) as it is at ff_hot, and it stands in `signoff/pending` with the stress of the pixel's gates
+and the level shifters, which the 3T pixel forces at vdda of 3.6 V, and the row line's coupling from
+the array. `signoff run signoff/comparator.toml`, the drawn core's own configuration, ends SIGNOFF PASS.
 
 The datasheet (doc/datasheet.md) gives every figure with its run, the model's parameters and
 histogram, the logic and its flow, the drawn core with its pair capacitances, the runaway, wake,

@@ -157,13 +157,14 @@ design).
 
 | corner | expected codes | code error | worst |
 | --- | --- | --- | --- |
-| tt | 4.9 to 107.7 | -0.91 to 0.30 | -0.91 at code 4 |
-| ss_cold | 4.5 to 107.4 | -0.45 to 0.74 | 0.74 at code 95 |
-| ff_hot | 5.3 to 107.8 | -0.85 to 0.01 | -0.85 at code 107 |
+| tt | 4.9 to 107.7 | -0.91 to 0.18 | -0.91 at code 4 |
+| ss_cold | 4.5 to 107.4 | -0.45 to 0.73 | 0.73 at code 95 |
+| ff_hot | 5.3 to 107.8 | -0.99 to -0.21 | -0.99 at code 78 |
 
-The worst code error over the levels and corners is -0.91 count at tt, against the limit of 2, and every
-conversion decides exactly once. The ff_hot sweep ran on its own beside the others, with the same
-bench and design.
+The worst code error over the levels and corners is -0.99 count at ff_hot, against the limit of 2, and
+every conversion decides exactly once. The tt and ss_cold sweeps stopped at the bench's 30-minute
+limit the first time, with other sweeps sharing the cores, and were run again with fewer beside them,
+with the same bench and design.
 
 `make steps` steps the middle level at tt and 8x over 12 levels 7 pA of photocurrent apart, which
 spans 51.21 to 52.23 expected counts (`column`, extracted comparator, 2026-12-26). The codes read 51
@@ -189,10 +190,13 @@ with `doc/mc_summary.py` (run on 2026-12-26 on the committed design, in the work
 | samples without hysteresis | 0 of 200 |
 
 CI's 30 samples read -1.03 to 1.25 mV (mean 0.11 mV, sigma 0.38 mV), so both runs meet the
-specification's 3 mV and the 2.4 mV that the core is held to. Before the auto-zero drivers were widened, the
-schematic read a sigma of 0.36 mV over 30 samples, and with mismatch on one group of devices at a
-time (30 samples each, schematic) the column-referred sigma read 0.19 mV for the input pair, 0.18 mV for the auto-zero switches, 0.14 mV
-for the decision stage, 0.08 mV for the bias and 0.06 mV for the loads. Without mismatch the
+specification's 3 mV and the 2.4 mV that the core is held to. The sigma grew from 0.39 mV to
+0.48 mV over 200 samples when the decision stage went from 2.4/8 um devices on a 4:1 mirror to
+1.2/4 um devices on an 8:1 mirror of half the area. On that earlier stage, and before the auto-zero
+drivers were widened, mismatch on one group of devices at a time (30 samples each, schematic) read a
+column-referred sigma of 0.19 mV for the input pair, 0.18 mV for the auto-zero switches, 0.14 mV
+for the decision stage, 0.08 mV for the bias and 0.06 mV for the loads. The breakdown was not
+repeated on the present stage. Without mismatch the
 extracted core reads 0.19, 0.03 and 0.35 mV at tt, ss_cold and ff_hot, within 0.1 mV of its schematic
 at every corner (`extraction`, CI run).
 
@@ -348,8 +352,8 @@ committed design).
 | corner | dark after bright less dark after dark | code errors of the four conversions |
 | --- | --- | --- |
 | tt | -0.74 mV (0 counts) | -0.91, -0.91, 0.02, -0.77 |
-| ss_cold | -0.63 mV (0 counts) | -0.45, -0.44, 0.34, -0.30 |
-| ff_hot | -0.85 mV (-1 count) | -0.34, -0.35, -0.08, -1.20 |
+| ss_cold | -0.62 mV (-1 count) | -0.45, 0.56, 0.33, -0.31 |
+| ff_hot | -0.86 mV (-1 count) | -0.34, -0.35, -0.09, -1.20 |
 
 With rst falling 10 cycles after az the lag read -2.09 mV at tt. The remaining lag is about 0.15
 count at 8x, and about 1.2 codes at 1x.
@@ -524,17 +528,16 @@ must turn a passing item into a failing one.
 
 ## Not run or not met
 
-- The extracted comparator's 8x delay against its schematic's at ss_cold (missed: 11.29 ns against
-  10 ns, after four recorded attempts).
-- The code error at the slow and hot crossing (missed: 1.46 to 2.12 counts against 2).
-- The code error at the fast and cold crossing with both supplies high (missed: -2.28 to -1.50 counts
-  against 2).
 - The pixel's gates above the kit's 3.3 V rating at ff_hot (3.60 V) and by 4 mV at tt, and the level
   shifters' and row drivers' gate stress at ff_hot (unmet, forced by the 3T pixel's gates at vdda).
 - The row line's rise above vdda when the whole array's columns move while sel is high (27.6 mV in a
   block run outside CI), which the column bench cannot show.
 - The stretch row of ramp INL at ff_hot (0.263 mV against 0.245 mV).
 - The model's agreement at ss_cold and ff_hot in CI, where the column on transistors is not run
-  beside it. `make model` runs it (0, 0, 0 counts at both).
+  beside it. `make model` runs it (0, 0, 0 counts at ss_cold and 0, 0, 1 at ff_hot).
 - Mismatch at ss_cold and ff_hot, and mismatch of the ramp and the bias.
 - The vdda step away from tt.
+- The code error at 8x at crossings of the stated ranges other than the six in `benches/crossings.toml`,
+  and at levels other than the three of the `column` bench there.
+- The mismatch breakdown by device group on the present decision stage (the one given under Mismatch
+  is of the earlier 2.4/8 um stage).
