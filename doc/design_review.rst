@@ -267,7 +267,7 @@ Review of the drawn comparator
        on one extraction centred the offset.
      - serious
      - Break-before-make az phases from drivers sized for their drawn wires, a preamplifier gain of
-       about 20 from cross-coupled loads, a 4:1 mirror into the decision stage, the y side of the
+       about 20 from cross-coupled loads, a mirror into the decision stage, the y side of the
        auto-zero drawn as the x side at twice the width and half the resistance, and half-size
        dummies on both sides.
      - Rows ``offset`` and ``offset_margin`` (30 seeds in CI, within 2.4 mV), ``make mc`` with 200
@@ -277,12 +277,11 @@ Review of the drawn comparator
      - The extracted 8x delay was 143 ns against 98 ns on the schematic, and it changed by 12.6 ns
        over the corners, which is why the slow and hot crossing missed the code error.
      - serious
-     - The post-amplifier copies the decision diodes at 3 uA a side with no tail and sits beside the
-       decision pair, and the core is redrawn with short d, v and o nets. The extracted 8x delay is
-       114.5, 118.5 and 114.1 ns at tt, ss_cold and ff_hot, a change of 4.4 ns.
-     - Own row ``extraction_delay_8x`` (extracted less schematic at every corner, within 10 ns): 9.80,
-       11.29 and 9.37 ns, missed at ss_cold after four recorded attempts and standing in
-       ``signoff/pending``. ``cmp_delay`` at both slopes at every corner, and ``make crossings``.
+     - The post-amplifier copies the decision diodes with no tail and sits beside the decision pair,
+       and the core is redrawn with short d, v and o nets. With the faster decision stage of L6 the
+       extracted 8x delay is 64.2, 67.7 and 61.8 ns at tt, ss_cold and ff_hot.
+     - Own row ``extraction_delay_8x`` (extracted less schematic at every corner, within 10 ns): 7.58,
+       8.56 and 7.35 ns. ``cmp_delay`` at both slopes at every corner, and ``make crossings``.
    * - T3
      - The mirror-image core was not symmetric: v1 and v2, o1 and o2, and d1's and d2's coupling into
        the bleeder gate differed by up to 65 %, and out and o2 coupled into pr.

@@ -35,46 +35,50 @@ extracted comparator with the schematic blocks, from the real-number model, or f
 
 | figure | limit | tt | ss_cold | ff_hot | bench | source |
 | --- | --- | --- | --- | --- | --- | --- |
-| code error, 8x, three levels | within 2 counts (1.8, own row) | -0.71 to -0.16 | 0.14 to 0.62 | -0.52 to 0.13 | column | extracted |
+| code error, 8x, three levels | within 2 counts (1.8, own row) | -0.71 to -0.16 | 0.14 to 0.61 | -0.88 to -0.45 | column | extracted |
 | decisions per conversion | exactly 1 | 1 | 1 | 1 | column | extracted |
-| column drift during convert, 8x | 0.1 count, own row | 0.004 to 0.038 | -0.006 to 0.032 | 0.014 to 0.043 | column | extracted |
-| rst and sel above vdda, 640-pixel row line | at most 0 mV, own row | -1.83, -1.82 | -1.90, -1.89 | -1.79, -1.78 | column | extracted |
+| column drift during convert, 8x | 0.1 count, own row | 0.000 to 0.037 | -0.009 to 0.031 | 0.009 to 0.042 | column | extracted |
+| rst and sel above vdda, 640-pixel row line | at most 0 mV, own row | -1.83, -1.82 | -1.90, -1.90 | -1.79, -1.78 | column | extracted |
 | ramp INL at 1x, 10 to 90 % of the 0.5 V swing (50 to 450 mV above its reset level) | 0.49 mV | 0.233 | 0.193 | 0.263 | ramp | extracted |
-| comparator delay spread at 1x, column falls of 25 to 475 mV | under 10 ns | 0.54 | 1.17 | 3.60 | cmp_delay | extracted |
-| comparator delay, 8x, mean of five levels | | 114.5 ns | 118.5 ns | 114.1 ns | cmp_delay | extracted |
-| comparator noise at the column | 300 uV rms (270, own row) | 209 | 182 | 244 | cmp_noise | extracted |
-| residual offset, mean and 3 sigma, 30 seeds | within 3 mV (2.4, own row) | -1.03 to 1.25 | | | cmp_offset | extracted |
-| nominal offset, extracted less schematic | within 0.3 mV, own row | -0.011 | -0.078 | 0.096 | extraction | extracted and schematic |
-| 8x delay, extracted less schematic | within 10 ns, own row | 9.80 | 11.29, missed | 9.37 | extraction | extracted and schematic |
-| auto-zero loop phase margin | at least 60 deg | 74.3 | 67.2 | 81.1 | az_loop | extracted |
-| column power, ramp excluded | 90 uW | 71.7 | | | power | extracted, routed logic |
+| comparator delay spread at 1x, column falls of 25 to 475 mV | under 10 ns | 0.54 | 1.15 | 3.67 | cmp_delay | extracted |
+| comparator delay, 8x, mean of five levels | | 64.2 ns | 67.7 ns | 61.8 ns | cmp_delay | extracted |
+| comparator noise at the column | 300 uV rms (270, own row) | 219 | 190 | 254 | cmp_noise | extracted |
+| residual offset, mean and 3 sigma, 30 seeds | within 3 mV (2.4, own row) | -1.13 to 1.24 | | | cmp_offset | extracted |
+| nominal offset, extracted less schematic | within 0.3 mV, own row | -0.021 | -0.090 | 0.092 | extraction | extracted and schematic |
+| 8x delay, extracted less schematic | within 10 ns, own row | 7.58 | 8.56 | 7.35 | extraction | extracted and schematic |
+| auto-zero loop phase margin | at least 60 deg | 78.8 | 73.3 | 84.5 | az_loop | extracted |
+| column power, ramp excluded | 90 uW | 83.4 | | | power | extracted, routed logic |
 | analog power-down current | 100 nA | 3.3 | 0.5 | 88.4 | pd | extracted |
 | model less transistors, 8x, three levels | within 1 count | 0, 0, 1 | | | model | model and extracted |
-| INL of the model's 1x histogram, 16 hits a code | 1 LSB, own row at ff_hot | 0.40 | 0.79 | 0.35 | model | model |
-| dynamic range, pixel reset noise included | stretch, 54 dB | 64.2 | 64.0 | 64.0 | model | model |
+| INL of the model's 1x histogram, 16 hits a code | 1 LSB, own row at ff_hot | 0.34 | 0.35 | 0.35 | model | model |
+| dynamic range, pixel reset noise included | stretch, 54 dB | 63.7 | 64.6 | 63.5 | model | model |
 | logic bench failures | 0 | 0 | | | logic | RTL around the model |
 | outputs unknown after reset | 0 | 0 | | | logic_reset | RTL and netlist |
 | violations after routing | 0 | 0 | | | flow | routed bank |
-| setup and hold slack, slow and fast, 5 % derate | at least 0 | 0.930 and 0.089 ns | | | flow | routed bank |
+| setup and hold slack, slow and fast, 5 % derate | at least 0 | 0.872 and 0.098 ns | | | flow | routed bank |
 
 The expected code is the column's fall from its level when az opens, over one count of the ramp's
 slope fitted on 10 to 90 % of its convert swing, so the ramp's release delay counts as code error.
 The ramp INL figures hold for one scene: the bank's 16 columns spread evenly from 30 to 530 mV below
 their reset level. A bank whose columns sit at one level bows the ramp more than this spread does.
 
-Every binding row of the specification is met at the three corners. `make crossings` runs the
-column, ramp, delay, auto-zero loop and power-down benches outside CI at six crossings of the stated
-ranges (extracted comparator, 2026-12-26). Every binding and own row that they print is met there, and the 8x code
-error reads -1.62 counts at its fast end (ff, -20 C, 1.32 V, 3.6 V) and 1.48 counts at its slow end
-(ss, 85 C, 1.08 V, 3.0 V). The stretch row of ramp INL is missed at ff, -20 C (0.262 mV against
-0.245 mV) as it is at ff_hot, and it stands in `signoff/pending` with the stress of the pixel's gates
-and the level shifters, which the 3T pixel forces at vdda of 3.6 V, and the row line's coupling from
-the array. `signoff run signoff/comparator.toml`, the drawn core's own configuration, ends SIGNOFF PASS.
+Every binding row of the specification is met at the three corners, and both `signoff run
+signoff/dipslope.toml` and `signoff run signoff/comparator.toml`, the drawn core's own configuration,
+end SIGNOFF PASS. `make crossings` runs the column, ramp, delay, auto-zero loop and power-down
+benches outside CI at six crossings of the stated ranges (extracted comparator, 2026-12-26). Every
+binding and own row that they print is met there, and the 8x code error reads -1.62 counts at its
+fast end (ff, -20 C, 1.32 V, 3.6 V) and 1.48 counts at its slow end (ss, 85 C, 1.08 V, 3.0 V).
+
+These stand in `signoff/pending`, which CI prints:
+
+- the stretch row of ramp INL, missed at ff_hot (0.263 mV against 0.245 mV) and at ff, -20 C (0.262 mV)
+- the design review's target of 5 ns for the change of the 8x delay over the three corners (5.9 ns)
+- the stress of the pixel's gates and the level shifters, which the 3T pixel forces at vdda of 3.6 V
+- the row line's coupling from the array
 
 The datasheet (doc/datasheet.md) gives every figure with its run, the model's parameters and
 histogram, the logic and its flow, the drawn core with its pair capacitances, the runaway, wake,
-image lag and supply cases, and what was not run or not met. The rows still open stand in
-`signoff/pending`, which CI prints.
+image lag and supply cases, and what was not run or not met.
 
 ## Set-up
 

@@ -12,7 +12,7 @@ C-only extraction, with the pixel, sink, bias, ramp and level shifters as schema
 wire loads. A figure marked "extracted" comes from such a run, one marked "schematic" from a run of
 the schematic comparator, and one marked "model" from the real-number model. Unless a run is named,
 a figure comes from CI's `signoff run signoff/dipslope.toml` on a clean clone of the design as
-committed (2026-12-26, 30.6 minutes for the whole of CI on 8 cores shared with the recorded sweeps),
+committed (2026-12-26, 43.3 minutes for the whole of CI on 8 cores, shared for part of the run with a recorded sweep),
 one run per corner.
 
 ## Pins of one column and its bank
@@ -72,35 +72,35 @@ worst) and ff_hot (85 C, 3.6 V, 1.32 V, passives at their best).
 
 | figure | limit | tt | ss_cold | ff_hot | bench | source |
 | --- | --- | --- | --- | --- | --- | --- |
-| code error at 8x, three levels | within 2 counts, 1.8 own row | -0.71 to -0.16 | 0.14 to 0.62 | -0.52 to 0.13 | column | extracted |
+| code error at 8x, three levels | within 2 counts, 1.8 own row | -0.71 to -0.16 | 0.14 to 0.61 | -0.88 to -0.45 | column | extracted |
 | decisions per conversion | exactly 1 | 1 | 1 | 1 | column | extracted |
-| column drift during convert, 8x | 0.1 count, own row | 0.004 to 0.038 | -0.006 to 0.032 | 0.014 to 0.043 | column | extracted |
-| rst and sel above vdda | at most 0 mV, own row | -1.83, -1.82 | -1.90, -1.89 | -1.79, -1.78 | column | extracted |
+| column drift during convert, 8x | 0.1 count, own row | 0.000 to 0.037 | -0.009 to 0.031 | 0.009 to 0.042 | column | extracted |
+| rst and sel above vdda | at most 0 mV, own row | -1.83, -1.82 | -1.90, -1.90 | -1.79, -1.78 | column | extracted |
 | sink headroom at full scale | above 0 V | 0.73 V | 0.41 V | 1.07 V | column | extracted |
 | ramp INL at 1x, 10 to 90 % of the 0.5 V swing (50 to 450 mV above its reset level) | 0.49 mV (stretch 0.245 mV) | 0.233 | 0.193 | 0.263 | ramp | extracted |
 | 8x slope over eight times 1x | 0.99 to 1.01, own row | 0.9999 | 0.9999 | 0.9999 | ramp | extracted |
 | comparators of 16 that decide, 1x and 8x | 16, own rows | 16, 16 | 16, 16 | 16, 16 | ramp | extracted |
-| slope over the last 5 % of convert | at least 0.95, own row | 0.995 | 0.996 | 0.987 | ramp | extracted |
-| comparator delay at 1x, mean of five levels | | 195.9 ns | 199.4 ns | 190.2 ns | cmp_delay | extracted |
-| comparator delay at 8x, mean of five levels | | 114.5 ns | 118.5 ns | 114.1 ns | cmp_delay | extracted |
-| comparator delay spread at 1x, column falls of 25 to 475 mV | under 10 ns | 0.54 | 1.17 | 3.60 | cmp_delay | extracted |
-| comparator noise at the column | within 300 uV rms, 270 own row | 209 | 182 | 244 | cmp_noise | extracted |
-| residual offset, mean and 3 sigma, 30 seeds | within 3 mV, 2.4 own row | -1.03 to 1.25 | | | cmp_offset | extracted |
-| nominal offset, extracted less schematic | within 0.3 mV, own row | -0.011 | -0.078 | 0.096 | extraction | extracted, schematic |
-| 8x delay, extracted less schematic | within 10 ns, own row | 9.80 | 11.29, missed | 9.37 | extraction | extracted, schematic |
-| auto-zero loop phase margin | at least 60 deg | 74.3 | 67.2 | 81.1 | az_loop | extracted |
-| auto-zero loop gain | | 19.8 | 22.9 | 17.0 | az_loop | extracted |
-| y at az opening after pd, from its final value | within 0.1 mV, own row | 0.066 | 0.054 | 0.065 | az_settling | extracted |
-| column power, ramp excluded | within 90 uW | 71.7 | | | power | extracted and routed logic |
+| slope over the last 5 % of convert | at least 0.95, own row | 0.995 | 0.997 | 0.988 | ramp | extracted |
+| comparator delay at 1x, mean of five levels | | 101.6 ns | 104.6 ns | 93.6 ns | cmp_delay | extracted |
+| comparator delay at 8x, mean of five levels | | 64.2 ns | 67.7 ns | 61.8 ns | cmp_delay | extracted |
+| comparator delay spread at 1x, column falls of 25 to 475 mV | under 10 ns | 0.54 | 1.15 | 3.67 | cmp_delay | extracted |
+| comparator noise at the column | within 300 uV rms, 270 own row | 219 | 190 | 254 | cmp_noise | extracted |
+| residual offset, mean and 3 sigma, 30 seeds | within 3 mV, 2.4 own row | -1.13 to 1.24 | | | cmp_offset | extracted |
+| nominal offset, extracted less schematic | within 0.3 mV, own row | -0.021 | -0.090 | 0.092 | extraction | extracted, schematic |
+| 8x delay, extracted less schematic | within 10 ns, own row | 7.58 | 8.56 | 7.35 | extraction | extracted, schematic |
+| auto-zero loop phase margin | at least 60 deg | 78.8 | 73.3 | 84.5 | az_loop | extracted |
+| auto-zero loop gain | | 19.9 | 22.9 | 17.0 | az_loop | extracted |
+| y at az opening after pd, from its final value | within 0.1 mV, own row | 0.068 | 0.053 | 0.066 | az_settling | extracted |
+| column power, ramp excluded | within 90 uW | 83.4 | | | power | extracted and routed logic |
 | analog power-down current | within 100 nA | 3.3 | 0.5 | 88.4 | pd | extracted |
 | model less transistors, 8x, three levels | within 1 count | 0, 0, 1 | | | model | model and extracted |
-| INL of the model's 1x histogram, 16 hits a code | 1 LSB, own row at ff_hot | 0.40 | 0.79 | 0.35 | model | model |
-| dynamic range with the pixel's reset noise | stretch, at least 54 dB | 64.2 | 64.0 | 64.0 | model | model |
+| INL of the model's 1x histogram, 16 hits a code | 1 LSB, own row at ff_hot | 0.34 | 0.35 | 0.35 | model | model |
+| dynamic range with the pixel's reset noise | stretch, at least 54 dB | 63.7 | 64.6 | 63.5 | model | model |
 | failures of the logic bench | 0 | 0 | | | logic | RTL around the model |
 | outputs unknown after reset | 0 | 0 | | | logic_reset | RTL and netlist |
 | violations after routing | 0 | 0 | | | flow | routed bank |
-| worst setup slack, slow and fast, 5 % derate | at least 0 | 0.930 ns | | | flow | routed bank |
-| worst hold slack, slow and fast, 5 % derate | at least 0 | 0.089 ns | | | flow | routed bank |
+| worst setup slack, slow and fast, 5 % derate | at least 0 | 0.872 ns | | | flow | routed bank |
+| worst hold slack, slow and fast, 5 % derate | at least 0 | 0.098 ns | | | flow | routed bank |
 
 The expected code is the column's fall from its level when az opens, over one count of the ramp's
 slope fitted on 10 to 90 % of its convert swing, so the ramp's release delay counts as code error.
@@ -167,13 +167,16 @@ limit the first time, with other sweeps sharing the cores, and were run again wi
 with the same bench and design.
 
 `make steps` steps the middle level at tt and 8x over 12 levels 7 pA of photocurrent apart, which
-spans 51.21 to 52.23 expected counts (`column`, extracted comparator, 2026-12-26). The codes read 51
-and 52, with code errors from -0.67 to 0.23 count, within the design review's target of +-0.75 count
-at tt.
+spans 51.21 to 52.23 expected counts (`column`, extracted comparator, 2026-12-26, in the working tree
+on the committed design). The codes read 51 and 52, with code errors from -0.68 to 0.23 count, within
+the design review's target of +-0.75 count at tt.
 
-The comparator's delay at 8x changes by 4.4 ns over the three corners on the extracted core (114.5,
-118.5 and 114.1 ns), within the 5 ns that the design review asked for, where the first drawn core
-changed by 12.6 ns. On the schematic it changes by 2.5 ns (104.7, 107.2 and 104.8 ns, `extraction`).
+The comparator's delay at 8x changes by 5.9 ns over the three corners on the extracted core (64.2,
+67.7 and 61.8 ns), against the 5 ns that the design review asked for, and by 17.4 ns over the six
+crossings (56.1 ns at fast_cold_high to 73.5 ns at slow_hot, `make crossings`). About half of the
+change over the corners comes from the real 8x ramp, whose slope is 19 % lower at ss_cold than at
+ff_hot. The miss stands in `signoff/pending`. On the schematic the delay reads 56.6, 59.2 and
+54.5 ns (`extraction`, CI run).
 
 ### Mismatch
 
@@ -189,7 +192,7 @@ with `doc/mc_summary.py` (run on 2026-12-26 on the committed design, in the work
 | hysteresis | 0.28 to 1.71 mV, mean 0.96 mV, sigma 0.27 mV |
 | samples without hysteresis | 0 of 200 |
 
-CI's 30 samples read -1.03 to 1.25 mV (mean 0.11 mV, sigma 0.38 mV), so both runs meet the
+CI's 30 samples read -1.13 to 1.24 mV (mean 0.05 mV, sigma 0.40 mV), so both runs meet the
 specification's 3 mV and the 2.4 mV that the core is held to. The sigma grew from 0.39 mV to
 0.48 mV over 200 samples when the decision stage went from 2.4/8 um devices on a 4:1 mirror to
 1.2/4 um devices on an 8:1 mirror of half the area. On that earlier stage, and before the auto-zero
@@ -197,14 +200,15 @@ drivers were widened, mismatch on one group of devices at a time (30 samples eac
 column-referred sigma of 0.19 mV for the input pair, 0.18 mV for the auto-zero switches, 0.14 mV
 for the decision stage, 0.08 mV for the bias and 0.06 mV for the loads. The breakdown was not
 repeated on the present stage. Without mismatch the
-extracted core reads 0.19, 0.03 and 0.35 mV at tt, ss_cold and ff_hot, within 0.1 mV of its schematic
+extracted core reads 0.14, -0.01 and 0.27 mV at tt, ss_cold and ff_hot, within 0.1 mV of its schematic
 at every corner (`extraction`, CI run).
 
 ### Power
 
-Column power at tt is 71.7 uW: 45.6 uW that the column's own transistors draw over one 1x
-conversion, 1.07 uW as its share of the blocks it shares, and 25.1 uW of logic, one column's logic
-and a sixteenth of the bank's. The bank's colbias, reference and three level shifters draw 17.0 uW,
+Column power at tt is 83.4 uW: 57.4 uW that the column's own transistors draw over one 1x
+conversion, 1.07 uW as its share of the blocks it shares, and 24.9 uW of logic, one column's logic
+and a sixteenth of the bank's. The column's own part was 45.6 uW with the earlier decision stage on a
+4:1 mirror, so the faster stage and the post-amplifier that copies it cost about 12 uW. The bank's colbias, reference and three level shifters draw 17.0 uW,
 of which a column is charged a sixteenth, and the row's two level shifters and line drivers draw
 9.0 uW, of which a column is charged a 640th. The harness feeds the shared blocks through their own
 supply sources, so the power bench prints the own and shared parts apart (`own_uw`, `shared_uw`,
@@ -216,7 +220,7 @@ conversion.
 
 The comparator's noise is an estimate from `.noise` at the operating point after auto-zero, with the
 kT/C of x, y and the ramp added, because ngspice has no periodic noise analysis. At ff_hot it is made
-of the preamplifier (135 uV), the kT/C of x (179 uV) and y (85 uV), and the ramp (43 uV), 244 uV in
+of the preamplifier (153 uV), the kT/C of x (179 uV) and y (85 uV), and the ramp (43 uV), 254 uV in
 all. Below 400 kHz the held comparator's coupling from its later stages back to x reads as negative
 capacitance on the drawn core, so the capacitances are taken above it.
 
@@ -238,17 +242,17 @@ The parameters of the CI run are:
 | parameter | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
 | soft reset slope S | 25.6 mV | 22.3 mV | 28.7 mV |
-| reset law against the short resets | 0.10 mV | 1.38 mV | 3.79 mV |
+| reset law against the short resets | 0.10 mV | 1.37 mV | 3.75 mV |
 | rst feedthrough F | 31.7 mV | 26.4 mV | 38.0 mV |
 | pixel reset noise at pd | 303 uV | 266 uV | 346 uV |
 | column's rise while the 8x ramp runs | 2.01 mV | 1.77 mV | 2.29 mV |
 | ramp start delay, 1x and 8x | 17.4 ns, 8.2 ns | 17.7 ns, 9.8 ns | 18.0 ns, 7.4 ns |
 | ramp INL of the fitted law | 0.014 LSB | 0.014 LSB | 0.013 LSB |
-| residual offset, nominal | 0.19 mV | 0.03 mV | 0.35 mV |
-| hysteresis | 0.95 mV | 1.13 mV | -0.07 mV |
-| comparator noise | 209 uV | 182 uV | 244 uV |
-| delay at 8x, offset's share taken out | 113.8 ns | 118.1 ns | 113.4 ns |
-| delay exponent n | 0.252 | 0.250 | 0.236 |
+| residual offset, nominal | 0.14 mV | -0.01 mV | 0.27 mV |
+| hysteresis | 0.94 mV | 1.13 mV | -0.12 mV |
+| comparator noise | 219 uV | 190 uV | 254 uV |
+| delay at 8x, offset's share taken out | 63.8 ns | 67.6 ns | 61.3 ns |
+| delay exponent n | 0.212 | 0.210 | 0.183 |
 
 The hysteresis that `cmp_offset` reads at ff_hot is masked by x's drift over its 100 us sweep at
 85 C, which moves the falling trip by more than the stage's hysteresis, so the figure there is not
@@ -291,7 +295,7 @@ not analysed.
 ![Model histogram INL and DNL at 1x](model_histogram.png)
 
 The plot is generated by `doc/model_summary.py` from the `make model` run. CI runs the same bench
-with 16 hits a code, where the spread of the estimate is twice as large and the INL read 0.40, 0.79
+with 16 hits a code, where the spread of the estimate is twice as large and the INL read 0.34, 0.35
 and 0.35 LSB at tt, ss_cold and ff_hot. The ramp law's own INL is under 0.01 LSB at every corner.
 
 ## Logic
@@ -329,10 +333,10 @@ in its own session, at 100 MHz with a 5 % derate.
 | --- | --- |
 | failures of the logic bench | 0 of 414 checks |
 | unknown outputs after reset, RTL and netlist | 0 and 0 |
-| standard cells, fillers excluded | 1,709 cells, 27,138 um2 |
+| standard cells, fillers excluded | 1,714 cells, 27,189 um2 |
 | violations after detailed routing | 0 |
-| setup slack, slow and fast | 0.930 ns and 1.877 ns |
-| hold slack, slow and fast | 0.234 ns and 0.089 ns |
+| setup slack, slow and fast | 0.872 ns and 1.881 ns |
+| hold slack, slow and fast | 0.253 ns and 0.098 ns |
 | clock gating and latch checks, each corner | 33 and 33, none unchecked |
 
 The clock tree is built only on clk, the bank's gated clock and the 16 columns' capture clocks, with
@@ -384,8 +388,8 @@ outputs are high. A ramp left running stops between 1.07 V (ff_hot) and 1.48 V (
 | --- | --- | --- | --- | --- | --- |
 | peak x and lv gate stress, clock stopped in convert | 1.5 V | 1.31 V | 1.20 V | 1.41 V | runaway_clock |
 | peak x and lv gate stress, vdd lost in convert | 1.5 V | 1.26 V | 1.16 V | 1.36 V | runaway_vdd |
-| highest level shifter output without vdd | 0.3 V | 28 nV | 24 nV | 92 nV | runaway_vdd |
-| highest x of 16 comparators, ramp left running | 1.5 V | 1.15 V | 1.09 V | 1.21 V | ramp |
+| highest level shifter output without vdd | 0.3 V | 26 nV | 23 nV | 92 nV | runaway_vdd |
+| highest x of 16 comparators, ramp left running | 1.5 V | 1.14 V | 1.09 V | 1.21 V | ramp |
 
 x itself stays at or below 1.22 V in every case. The rest of each figure is the gate stress of the
 auto-zero devices while az switches. Before the az input was given empty tracks in the drawn core, its
@@ -465,7 +469,7 @@ logic and the capacitors and devices of the schematic blocks, without their wiri
 | part | area | basis |
 | --- | --- | --- |
 | comparator core | 13,698 um2 | drawn |
-| column logic and a sixteenth of the bank's | 1,696 um2 | 27,138 um2 of standard cells for the bank of 16 in the stock flow, over 16 |
+| column logic and a sixteenth of the bank's | 1,699 um2 | 27,189 um2 of standard cells for the bank of 16 in the stock flow, over 16 |
 | column sink | about 400 um2 | five 4/4 um hv devices with spacing |
 | a sixteenth of the ramp | about 1,000 um2 | four 59.5 um cap_cmim squares (14,161 um2) and about 1,500 um2 of devices, over 16 |
 | a sixteenth of colbias | about 60 um2 | its 0.65 pF kick capacitor and devices, over 16 |
@@ -523,7 +527,7 @@ must turn a passing item into a failing one.
 | --- | --- | --- | --- |
 | `short_tie_strip` | layout: one tie cell at the end of each row in place of a tie strip | DRC LU.b and `layout/rules.py` (`signoff/comparator.toml`) | caught |
 | `lvlshift_release_on_input` | circuit: the level shifter's release device gated from the input in place of the held node | `runaway_vdd_shifters` | caught |
-| `ramp_stop_on_vss` | circuit: the ramp's stop device with its gate on vss | `model_inl`: the model's ramp stops near 0.4 V, 427 codes are missing and the INL reads 121 LSB | caught |
+| `ramp_stop_on_vss` | circuit: the ramp's stop device with its gate on vss | `model_inl`: the model's ramp stops near 0.4 V, 430 codes are missing and the INL reads 121 LSB | caught |
 | `short_convert_8x` | logic: the 8x convert ends at the last code | `logic_bench` | caught |
 
 ## Not run or not met

@@ -478,7 +478,14 @@ stage integrated the mirrored current on 2.4/8 um gates before it regenerated, a
 temperature and with slow devices. The supplies moved the preamplifier's share by about 3 ns. The
 decision devices are now 1.2/4 um with a cross-coupled excess of 10 %, since 4 um devices lose more
 of the excess to their own conductance, and the mirrors copy the diode 8:1 at half their former gate
-area. The delay reads 50.4 to 64.9 ns on the schematic.
+area. The delay reads 50.4 to 64.9 ns on the schematic. Extracted, it reads 56.1 ns at fast_cold_high
+and 73.5 ns at slow_hot (`make crossings`, `cmp_delay`), and 64.2, 67.7 and 61.8 ns at tt, ss_cold and
+ff_hot (CI run), 7.3 to 8.6 ns above the schematic, so the own row on the extracted delay is met at
+every corner. With L at 9 counts on the rising edge the 8x code error reads -1.62 to 1.48 counts over
+the six crossings. The price is about 12 uW of column power (83.4 uW at tt), a noise of 254 uV at
+ff_hot against 244 uV, an offset sigma of 0.48 mV against 0.39 mV over 200 seeds, and a change of
+5.9 ns over the three corners, against the 5 ns that the schematic column's review asked for, about
+half of it from the ramp's lower slope at ss_cold.
 
 **Recorded attempts on the delay.** The 1.2/4 um pair at a 6 % excess on the old 4:1 mirror read 70.4
 to 90.2 ns. A 0.6/2 um pair read 60.8 to 77.6 ns, with the nominal hysteresis at tt down from 0.86
