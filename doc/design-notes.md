@@ -471,7 +471,9 @@ The figures below come from a diagnostic copy of the comparator alone on a linea
 schematic at tt, ss_cold, ff_hot and the crossings fast_cold_high and slow_hot, unless a bench is
 named. The diagnostic decks were scratch copies and are not committed.
 
-**8x delay changing by 32 ns over the stated ranges.** The preamplifier's outputs crossed 40.5 to
+**8x delay changing by 32 ns over the stated ranges.** On the extracted core the 8x delay read 99.8 ns
+at fast_cold_high and 132.0 ns at slow_hot (`cmp_delay`). On the schematic the preamplifier's outputs
+crossed 40.5 to
 51.1 ns after the ramp met the column, the decision stage took 47.0 to 62.1 ns more and the
 post-amplifier 5.6 to 7.1 ns, 93.0 ns at fast_cold_high and 120.6 ns at slow_hot in all. The decision
 stage integrated the mirrored current on 2.4/8 um gates before it regenerated, and its time grew with
