@@ -76,7 +76,7 @@ XMC1 d1 d2 vl vdd sg13_lv_pmos w=0.75u l=6u
 XMC2 d2 d1 vl vdd sg13_lv_pmos w=0.75u l=6u
 XMU1 d1 enb vss vss sg13_lv_nmos w=0.3u l=0.5u          $ parks d1, and x through az, at vss in power-down
 XMU2 d2 enb vss vss sg13_lv_nmos w=0.3u l=0.5u
-XCP1 d1 vss cap_cmim w=3u l=3u                          $ trims the output pole, which the mirror gates mostly set
+XCP1 d1 vss cap_cmim w=3u l=3u                          $ trims the output pole, which the mirror and load gates mostly set
 XCP2 d2 vss cap_cmim w=3u l=3u
 
 * Auto-zero switches, each split in two. While az is open the midpoint is
