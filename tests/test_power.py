@@ -81,3 +81,47 @@ def test_garbled_power_table_fails(tmp_path):
     path.write_text("\n".join(rows) + "\n")
     with pytest.raises(wave.MeasureError):
         wave.load(str(path), ["az", "valid"] + power.SUPPLIES + list(power.SHARED))
+
+
+def code_table(code, valid_at=2e-6):
+    """Code bits that change to the given code just before valid rises."""
+    time = np.linspace(0, 3e-6, 3001)
+    table = {"time": time, "valid": np.where(time > valid_at, 1.2, 0.0)}
+    for bit in range(power.CODE_BITS):
+        table[f"c{bit}"] = np.where((time > valid_at - 5e-9) & bool(code >> bit & 1), 1.2, 0.0)
+    return table
+
+
+def test_code_at_valid_known_answer():
+    print("power: code 911 and code 276 read back once valid rises")
+    assert power.code_at_valid(code_table(911), (1e-6, 2e-6)) == 911
+    assert power.code_at_valid(code_table(276), (1e-6, 2e-6)) == 276
+
+
+def test_code_at_valid_refuses_a_valid_that_never_rises():
+    table = code_table(911)
+    table["valid"] = np.zeros_like(table["time"])
+    with pytest.raises(wave.MeasureError):
+        power.code_at_valid(table, (1e-6, 2e-6))
+
+
+def test_worst_level_in_both_orders():
+    print("power: the brighter level's higher power is picked in either order")
+    assert power.worst_level({"middle": 83.4, "bright": 101.6}) == "bright"
+    assert power.worst_level({"bright": 101.6, "middle": 83.4}) == "bright"
+    assert power.worst_level({"middle": 101.6, "bright": 83.4}) == "middle"
+
+
+def test_worst_level_of_nothing_fails():
+    with pytest.raises(wave.MeasureError):
+        power.worst_level({})
+
+
+def test_power_table_without_code_bits_fails(tmp_path):
+    print("power: a table written without the code bits fails to load")
+    path = tmp_path / "bright.txt"
+    columns = 2 + len(power.SUPPLIES) + len(power.SHARED)
+    rows = [" ".join(f"{value:.6e}" for value in (moment, 0.0) * columns) for moment in (0.0, 1e-9, 2e-9)]
+    path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(wave.MeasureError):
+        power.level_figures(str(tmp_path), "bright", VOLTS)

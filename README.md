@@ -47,7 +47,8 @@ extracted comparator with the schematic blocks, from the real-number model, or f
 | nominal offset, extracted less schematic | within 0.3 mV, own row | -0.021 | -0.090 | 0.092 | extraction | extracted and schematic |
 | 8x delay, extracted less schematic | within 10 ns, own row | 7.58 | 8.56 | 7.35 | extraction | extracted and schematic |
 | auto-zero loop phase margin | at least 60 deg | 78.8 | 73.3 | 84.5 | az_loop | extracted |
-| column power, ramp excluded | 90 uW | 83.4 | | | power | extracted, routed logic |
+| column power, ramp excluded, 1x level near code 413 | 90 uW | 83.4 | | | power | extracted, routed logic |
+| column power, ramp excluded, 1x level near code 900 | 90 uW, own row | 95.9 | | | power | extracted, routed logic |
 | analog power-down current | 100 nA | 3.3 | 0.5 | 88.4 | pd | extracted |
 | model less transistors, 8x, three levels | within 1 count | 0, 0, 1 | | | model | model and extracted |
 | INL of the model's 1x histogram, 16 hits a code | 1 LSB, own row at ff_hot | 0.34 | 0.35 | 0.35 | model | model |
@@ -69,8 +70,10 @@ benches outside CI at six crossings of the stated ranges (extracted comparator, 
 binding and own row that they print is met there, and the 8x code error reads -1.62 counts at its
 fast end (ff, -20 C, 1.32 V, 3.6 V) and 1.48 counts at its slow end (ss, 85 C, 1.08 V, 3.0 V).
 
-These stand in `signoff/pending`, which CI prints:
+The column power exceeds 90 uW at tt for 1x levels above about mid-scale: 95.9 uW near code 908,
+against 83.4 uW near code 413. These stand in `signoff/pending`, which CI prints:
 
+- the column power at bright 1x levels (95.9 uW near code 908)
 - the stretch row of ramp INL, missed at ff_hot (0.263 mV against 0.245 mV) and at ff, -20 C (0.262 mV)
 - the design review's target of 5 ns for the change of the 8x delay over the three corners (5.9 ns)
 - the stress of the pixel's gates and the level shifters, which the 3T pixel forces at vdda of 3.6 V

@@ -91,7 +91,8 @@ worst) and ff_hot (85 C, 3.6 V, 1.32 V, passives at their best).
 | auto-zero loop phase margin | at least 60 deg | 78.8 | 73.3 | 84.5 | az_loop | extracted |
 | auto-zero loop gain | | 19.9 | 22.9 | 17.0 | az_loop | extracted |
 | y at az opening after pd, from its final value | within 0.1 mV, own row | 0.068 | 0.053 | 0.066 | az_settling | extracted |
-| column power, ramp excluded | within 90 uW | 83.4 | | | power | extracted and routed logic |
+| column power, ramp excluded, 1x level near code 413 | within 90 uW | 83.4 | | | power | extracted and routed logic |
+| column power, ramp excluded, 1x level near code 900 | within 90 uW, own row | 95.9 | | | power | extracted and routed logic |
 | analog power-down current | within 100 nA | 3.3 | 0.5 | 88.4 | pd | extracted |
 | model less transistors, 8x, three levels | within 1 count | 0, 0, 1 | | | model | model and extracted |
 | INL of the model's 1x histogram, 16 hits a code | 1 LSB, own row at ff_hot | 0.34 | 0.35 | 0.35 | model | model |
@@ -205,7 +206,12 @@ at every corner (`extraction`, CI run).
 
 ### Power
 
-Column power at tt is 83.4 uW: 57.4 uW that the column's own transistors draw over one 1x
+The column power at tt exceeds 90 uW for 1x levels above about mid-scale. It reads 83.4 uW over a
+1x conversion of 3.5 nA during the first 1.8 us of integrate (code 413), and 95.9 uW at 8.2 nA
+(code 908), where the comparator waits for the ramp through most of convert (`power`, the run of
+the committed design, 2026-12-26). While it waits, its decision stage and post-amplifier copy the
+preamplifier's unbalanced diode currents with no tail, and the comparator draws about twice its
+current at balance. At code 413 the figure is made of 57.4 uW that the column's own transistors draw over one 1x
 conversion, 1.07 uW as its share of the blocks it shares, and 24.9 uW of logic, one column's logic
 and a sixteenth of the bank's. The column's own part was 45.6 uW with the earlier decision stage on a
 4:1 mirror, so the faster stage and the post-amplifier that copies it cost about 12 uW. The bank's colbias, reference and three level shifters draw 17.0 uW,
@@ -532,6 +538,7 @@ must turn a passing item into a failing one.
 
 ## Not run or not met
 
+- The column power at tt for 1x levels above about mid-scale (95.9 uW near code 908 against 90 uW).
 - The pixel's gates above the kit's 3.3 V rating at ff_hot (3.60 V) and by 4 mV at tt, and the level
   shifters' and row drivers' gate stress at ff_hot (unmet, forced by the 3T pixel's gates at vdda).
 - The row line's rise above vdda when the whole array's columns move while sel is high (27.6 mV in a
