@@ -316,3 +316,8 @@ Review of the drawn comparator
      - Every make target that simulates depends on the extracted core, which is drawn and extracted
        when it is missing or older than the circuit or the layout script.
      - A fresh clone with an empty HOME runs ``make typ`` and then ``make test``.
+   * - T7
+     - Column power rose with the 1x level: 95.9 uW at tt near code 908.
+     - serious
+     - Decision stage and post-amplifier on fixed tails.
+     - Own row ``column_power_levels``, ``power`` bench at codes 414 and 909.

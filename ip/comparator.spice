@@ -61,7 +61,7 @@ XMT2 tail nb vss vss sg13_lv_nmos w=48u l=4u ng=12      $ 12 uA tail, twelve uni
 XMT3 tail enb vss vss sg13_lv_nmos w=0.3u l=0.5u        $ holds the tail in power-down
 XMN1 d1 x tail vss sg13_lv_nmos w=8u l=1.2u ng=4        $ weak inversion, narrow against gate-drain leakage, long for matching
 XMN2 d2 y tail vss sg13_lv_nmos w=8u l=1.2u ng=4
-XMK vl enb vdd vdd sg13_lv_pmos w=4u l=0.3u             $ cut of the loads and mirrors, 5 mV at ss
+XMK vl enb vdd vdd sg13_lv_pmos w=4u l=0.3u             $ cut of the preamplifier's loads
 XMV vl enb vss vss sg13_lv_nmos w=0.3u l=0.5u           $ holds the cut loads' sources low in power-down
 XMS1 d1 pb vdd vdd sg13_lv_pmos w=13u l=2u ng=13        $ 5.2 uA bleeder, 87 % of the branch
 XMS2 d2 pb vdd vdd sg13_lv_pmos w=13u l=2u ng=13
@@ -101,29 +101,31 @@ XST2 m2 azt tail vss sg13_lv_nmos w=2u l=0.13u
 XDN3 y azb y vss sg13_lv_nmos w=1u l=0.13u
 XDP3 y azp y vdd sg13_lv_pmos w=1u l=0.13u
 
-* decision stage
-XMM1 v1 d1 vl vdd sg13_lv_pmos w=4u l=3u ng=4           $ 8:1 copy of the diode, light on d1, strong into the latch
-XMM2 v2 d2 vl vdd sg13_lv_pmos w=4u l=3u ng=4
+* Decision stage. A pmos pair on a fixed tail steers its current between the
+* two sides, so the stage draws the same while it waits as once it has decided.
+XMW vw pr vdd vdd sg13_lv_pmos w=24u l=2u ng=24         $ 9.6 uA, 24 units of the reference, so the drawn wiring adds little delay
+XMM1 v1 d1 vw vdd sg13_lv_pmos w=16u l=1u ng=4         $ wide for weak inversion and the tail's headroom at ss; at 0.5 um x's impedance varied over frequency
+XMM2 v2 d2 vw vdd sg13_lv_pmos w=16u l=1u ng=4
 XMO1 v1 v1 ds vss sg13_lv_nmos w=1.2u l=4u              $ small gates for a fast latch
 XMO2 v2 v2 ds vss sg13_lv_nmos w=1.2u l=4u
-XMH1 v1 v2 ds vss sg13_lv_nmos w=1.32u l=4u             $ 10 % stronger than the diodes, since 4 um devices lose more to their own conductance
-XMH2 v2 v1 ds vss sg13_lv_nmos w=1.32u l=4u
+XMH1 v1 v2 ds vss sg13_lv_nmos w=1.56u l=4u             $ 1.3 times the diodes, for the hysteresis
+XMH2 v2 v1 ds vss sg13_lv_nmos w=1.56u l=4u
 XMD1 ds en vss vss sg13_lv_nmos w=2u l=0.5u             $ cut of the decision stage
 XMP1 v1 enb vss vss sg13_lv_nmos w=0.3u l=0.5u          $ clears the latch in power-down
 XMP2 v2 enb vss vss sg13_lv_nmos w=0.3u l=0.5u
 
-* Post-amplifier. Each input device copies its side's decision diode at a
-* width-to-length ratio 1.7 times larger, so the stage needs no tail and
-* works from the decision stage's low output level at every corner.
-XMA1 o1 v1 ta vss sg13_lv_nmos w=0.5u l=1u
+* Post-amplifier on a fixed tail, so its draw does not follow the latch.
+XMA1 o1 v1 ta vss sg13_lv_nmos w=0.5u l=1u              $ small gates on the latch's outputs
 XMA2 o2 v2 ta vss sg13_lv_nmos w=0.5u l=1u
-XMA3 o2 o2 vdd vdd sg13_lv_pmos w=1u l=0.5u
-XMA4 o1 o2 vdd vdd sg13_lv_pmos w=1u l=0.5u
-XMA5 ta en vss vss sg13_lv_nmos w=2u l=0.5u             $ cut of the post-amplifier
-XMA7 o1 en vdd vdd sg13_lv_pmos w=0.3u l=0.13u          $ holds out low in power-down
+XMA3 o1 o1 vdd vdd sg13_lv_pmos w=1u l=0.5u             $ mirror load, one output for the buffer
+XMA4 o2 o1 vdd vdd sg13_lv_pmos w=1u l=0.5u
+XMA5 ta nb vss vss sg13_lv_nmos w=16u l=4u ng=4         $ 4 uA tail, four units of the reference
+XMA7 o2 enb vss vss sg13_lv_nmos w=0.3u l=0.5u          $ holds out low in power-down
 
-* output inverter
-XMX1 out o1 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMX2 out o1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+* output buffer
+XMX1 ob o2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u          $ small, a light load on o2
+XMX2 ob o2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMX3 out ob vdd vdd sg13_lv_pmos w=1u l=0.13u           $ drives the column's inverter
+XMX4 out ob vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 .ends comparator

@@ -38,10 +38,10 @@ ROWS = [
     ("nmos", ["XMB5", "XMU1_", "dummy", "XMN1_", "XMN2_", "XMN2_", "XMN1_", "|",
               "XMN2_", "XMN1_", "XMN1_", "XMN2_", "dummy", "XMU2_", "XMR2", "XMR1", "XMR5", "XMT3"]),
     ("pmos", ["XMR3:3", "XMS1:13*", "XML1*", "|", "XML2*", "XMS2:13*", "XMR3:2"]),
-    ("pmos", ["XMM1*", "XMC1~", "|", "XMC2~", "XMM2*"]),
+    ("pmos", ["XMW:12", "XMM1*", "XMC1~", "|", "XMC2~", "XMM2*", "XMW:12"]),
     ("nmos", ["XMD1_", "dummy", "XMO1*", "XMH1~", "|", "XMH2~", "XMO2*", "dummy", "XMD1_"]),
-    ("nmos", ["XMX2~", "XMP1*", "XMA1*", "|", "XMA2*", "XMP2*", "XMA5_", "XMA5_", "XMV"]),
-    ("pmos", ["XMX1~_", "XMA7~", "XMA4*", "|", "XMA3*", "XMK_", "XMK_", "XMK_", "XMK_"]),
+    ("nmos", ["XMA5_", "XMP1*", "XMA1*", "|", "XMA2*", "XMP2*", "XMA7", "XMX2", "XMX4", "XMA5_", "XMV"]),
+    ("pmos", ["XMK_", "XMK_", "XMA3*", "|", "XMA4*", "XMX1_", "XMX3", "XMK_", "XMK_"]),
 ]
 
 # Capacitors: the column and ramp branches sit beside the array, below it, since
@@ -94,9 +94,9 @@ TOP_WIDTH = 1.8
 SHIELD_MARGIN = 0.6
 
 # Tracks drawn this much longer in their top band, away from the axis, to give
-# each pair equal wiring after extraction. o1 also drives the output inverter,
-# and v2 carries about 0.5 fF more wiring than v1 with the decision pair's sizes.
-LENGTHEN = {"o2": 3.0, "v1": 6.0}
+# each pair equal wiring after extraction. o2 also drives the output buffer, and
+# v2 carries more wiring than v1 with the decision stage's tail beside the pair.
+LENGTHEN = {"o1": 38.0, "v1": 16.0}
 
 # x joins two small MIMs whose plate edges add less fringe than the hold cap's
 # edge adds to y. Its strap and its link to the island lie over a vss shield,

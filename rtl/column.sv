@@ -4,8 +4,8 @@
 // sg13g2_lgcp_1 is marked dont_use in its Liberty and the same source must
 // run in Icarus without the kit's cell models.
 module column #(
-  parameter int LATENCY_8X = 9,
-  parameter int LATENCY_1X = 13
+  parameter int LATENCY_8X = 8,
+  parameter int LATENCY_1X = 12
 ) (
   input  logic        clk,
   input  logic        rst_n,

@@ -508,6 +508,52 @@ release device, whose gate holds about 0.76 V there, could not pull b past the s
 threshold on the output inverter gave 5.3 to 9.8 ns. The shifter is unchanged. Note that even the
 unchanged shifter holds b near 2.2 V for about 0.4 us in that case before it flips.
 
+## Column power over the 1x range
+
+The figures below come from the named benches, on the extracted core where a figure says so and on
+the schematic otherwise. A scratch deck that read the comparator's supply current in each state
+(az closed, waiting during convert, decided, and with the ramp reset after convert) was not
+committed.
+
+**Column power of 95.9 uW at tt near code 908.** The power bench converted only 3.5 nA (code 413),
+where the column read 83.4 uW; at 8.2 nA (code 908) it read 95.9 uW against 90 uW (`power`,
+extracted). The decision stage took an 8:1 copy of the preamplifier's diode currents and the
+post-amplifier copied the decision diodes with no tail, so both followed the preamplifier's
+imbalance: at tt the comparator drew 26 uA with az closed, 60 uA while it waited for the ramp, 34 uA
+once decided and 55 uA with the ramp reset (scratch deck, schematic), and a bright column waits
+through most of convert. The decision stage is now a pmos pair that steers a fixed tail into the
+diode latch, and the post-amplifier runs on a fixed 4 uA tail and drives out through two inverters.
+With a 3.2 uA decision tail the same deck read 23.6, 21.4, 25.0 and 19.8 uA. The column now reads
+72.7 uW at code 414 and 70.4 uW at code 909 (`power`, extracted, with the 9.6 uA tail below).
+
+**Hysteresis set by the latch's excess.** With the pair on the tail, the cross-coupled devices'
+excess over the diodes sets the hysteresis alone. Recorded cuts on the schematic (a 32 um pair on
+an 18-unit tail): 10 % excess, 0.2 mV of hysteresis; 40 %, 2.0 mV; 60 %, 3.1 mV. 25 % gave 0.9 to
+1.3 mV over 30 seeds with an 8-unit tail. The excess is 30 %.
+
+**x's impedance not capacitive over the noise bench's band.** At the held trip point the latch sits
+at its balance, and the pair's gate-drain capacitance couples it back onto d1 and d2. With a 25 %
+excess, x's capacitance rose from 804 to 864 fF over 400 kHz to 2.5 MHz at ff_hot (`cmp_noise`,
+schematic), so the bench refused to give a figure; a 10 % excess failed the same way at tt, and so did an
+8/0.25 um pair with the 25 % excess at ff_hot. A 30 % excess with 16/0.5 um devices on a 3.2 uA tail passed (262 uV at
+ff_hot, 264 uV extracted), but with the 9.6 uA tail below x rose from 848 to 895 fF at ff_hot
+(extracted). Of single changes to that stage at ff_hot on the schematic, 16/1 um pair devices gave a flat
+capacitance (0.3 %) and 248 uV, 2 um latch devices 3.1 % and 254 uV, a 45 % excess 3.6 % and
+274 uV, and 16/0.75 um or 24/1 um pair devices 5.2 and 5.0 %. The pair is 16/1 um; extracted, x
+varies by 0.4, 3.8 and 3.6 % at tt, ss_cold and ff_hot.
+
+**8x delay 10.7 ns slower extracted than on the schematic.** With the 3.2 uA decision tail the
+extracted core read 57.5 ns at tt against 46.8 ns (`extraction`), and 12.4 ns more at ss_cold,
+against the own row's 10 ns. A diagnostic copy of the delay deck at tt put 5.5 ns of the difference
+in the preamplifier, 1.8 ns in the decision stage and 3.9 ns in the post-amplifier; the v and o nets
+carry 12.4 and 6.8 fF of wiring, against 9.6 and 4.0 fF before. At ss_cold an 8 uA post-amplifier tail gave 12.0 ns, and decision tails of 4.8, 6.4 and
+9.6 uA 10.2, 9.2 and 8.3 ns. The tail is 9.6 uA and the post-amplifier's 4 uA. With the 16/1 um
+pair the difference reads 8.5 ns at ss_cold.
+
+**Latency after the new stage.** The 8x delay fell by about 10 ns at every corner and the 1x delay
+by about 11 ns at tt (`cmp_delay`, schematic, 3.2 uA tail), so L is 8 counts at 8x and 12 at 1x,
+both one count less than before.
+
 ## Model
 
 **Reset level after a dark frame 11 mV off.** The first pixel law started the soft reset from the
