@@ -13,12 +13,12 @@ CREF iref vss 0.2p
 
 * Logic controls: wake and reset, 1x conversion, reset, 8x conversion, then
 * ramp_run left high at 8x as with the clock stopped in convert. Each run
-* lasts its convert, 1024 + 12 counts at 1x and 128 + 8 at 8x. slope8x is
+* lasts its convert, 1024 + 13 counts at 1x and 128 + 8 at 8x. slope8x is
 * a static pin, so it changes 4 us before the 8x run, after which its
 * mirror gates have settled to 0.01 %.
 VEN en_in vss PULSE(0 {vdd} 0.2u 1n 1n 100u 200u)
 VAZ az_in vss PWL(0 0 0.2u 0 0.201u {vdd} 5.2u {vdd} 5.201u 0 19.0u 0 19.001u {vdd} 20.0u {vdd} 20.001u 0)
-VRUN run_in vss PWL(0 0 7.4u 0 7.401u {vdd} 17.76u {vdd} 17.761u 0 22.2u 0 22.201u {vdd} 23.56u {vdd} 23.561u 0 24.2u 0 24.201u {vdd})
+VRUN run_in vss PWL(0 0 7.4u 0 7.401u {vdd} 17.77u {vdd} 17.771u 0 22.2u 0 22.201u {vdd} 23.56u {vdd} 23.561u 0 24.2u 0 24.201u {vdd})
 VFAST fast_in vss PWL(0 0 18.1u 0 18.101u {vdd})
 
 * boundary buffers and level shifters

@@ -320,4 +320,4 @@ Review of the drawn comparator
      - Column power rose with the 1x level: 95.9 uW at tt near code 908.
      - serious
      - Decision stage and post-amplifier on fixed tails.
-     - Own row ``column_power_levels``, ``power`` bench at codes 414 and 909.
+     - Own row ``column_power_levels``, ``power`` bench at codes 413 and 908.

@@ -61,7 +61,7 @@ XMT2 tail nb vss vss sg13_lv_nmos w=48u l=4u ng=12      $ 12 uA tail, twelve uni
 XMT3 tail enb vss vss sg13_lv_nmos w=0.3u l=0.5u        $ holds the tail in power-down
 XMN1 d1 x tail vss sg13_lv_nmos w=8u l=1.2u ng=4        $ weak inversion, narrow against gate-drain leakage, long for matching
 XMN2 d2 y tail vss sg13_lv_nmos w=8u l=1.2u ng=4
-XMK vl enb vdd vdd sg13_lv_pmos w=4u l=0.3u             $ cut of the preamplifier's loads
+XMK vl enb vdd vdd sg13_lv_pmos w=4u l=0.3u             $ cut of the preamplifier's and post-amplifier's loads
 XMV vl enb vss vss sg13_lv_nmos w=0.3u l=0.5u           $ holds the cut loads' sources low in power-down
 XMS1 d1 pb vdd vdd sg13_lv_pmos w=13u l=2u ng=13        $ 5.2 uA bleeder, 87 % of the branch
 XMS2 d2 pb vdd vdd sg13_lv_pmos w=13u l=2u ng=13
@@ -117,8 +117,8 @@ XMP2 v2 enb vss vss sg13_lv_nmos w=0.3u l=0.5u
 * Post-amplifier on a fixed tail, so its draw does not follow the latch.
 XMA1 o1 v1 ta vss sg13_lv_nmos w=0.5u l=1u              $ small gates on the latch's outputs
 XMA2 o2 v2 ta vss sg13_lv_nmos w=0.5u l=1u
-XMA3 o1 o1 vdd vdd sg13_lv_pmos w=1u l=0.5u             $ mirror load, one output for the buffer
-XMA4 o2 o1 vdd vdd sg13_lv_pmos w=1u l=0.5u
+XMA3 o1 o1 vl vdd sg13_lv_pmos w=1u l=0.5u              $ mirror load behind the cut, which stops its leakage in power-down
+XMA4 o2 o1 vl vdd sg13_lv_pmos w=1u l=0.5u
 XMA5 ta nb vss vss sg13_lv_nmos w=16u l=4u ng=4         $ 4 uA tail, four units of the reference
 XMA7 o2 enb vss vss sg13_lv_nmos w=0.3u l=0.5u          $ holds out low in power-down
 

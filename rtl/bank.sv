@@ -8,7 +8,7 @@
 // floor((t - E0) / 10 ns) + 2 - L, ignoring the flops' setup time.
 module bank #(
   parameter int LATENCY_8X = 8,
-  parameter int LATENCY_1X = 12,
+  parameter int LATENCY_1X = 13,
   parameter bit FALLING_8X = 1'b0,
   parameter bit FALLING_1X = 1'b1
 ) (

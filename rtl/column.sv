@@ -5,7 +5,7 @@
 // run in Icarus without the kit's cell models.
 module column #(
   parameter int LATENCY_8X = 8,
-  parameter int LATENCY_1X = 12
+  parameter int LATENCY_1X = 13
 ) (
   input  logic        clk,
   input  logic        rst_n,

@@ -9,7 +9,7 @@
 // decision_n is the comparator output after sg13g2_inv_1, so it is active low.
 module cosim #(
   parameter int LATENCY_8X = 8,
-  parameter int LATENCY_1X = 12,
+  parameter int LATENCY_1X = 13,
   parameter bit FALLING_8X = 1'b0,
   parameter bit FALLING_1X = 1'b1
 ) (

@@ -10,7 +10,7 @@ package model_parameters;
 
   // Latency of the code, clock cycles
   localparam int  LATENCY_8X = 8;
-  localparam int  LATENCY_1X = 12;
+  localparam int  LATENCY_1X = 13;
   localparam int  SEED = 1;
 
   // Ramp: 0.5 V in 1024 cycles at 1x, eight times that at 8x

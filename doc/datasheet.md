@@ -58,11 +58,11 @@ that CI does not run are listed under Crossings.
 | convert | 128 + L counts at 8x, 1024 + L at 1x | ramp and counter run, each column captures at its first synchronised decision |
 | done | until the next start | code, valid and the flags are held |
 
-L is 9 counts at 8x, with the ramp released on the rising clock edge, and 13 counts at 1x, with the
+L is 8 counts at 8x, with the ramp released on the rising clock edge, and 13 counts at 1x, with the
 ramp released on the falling edge half a cycle before the count starts. The 8x latency was set from
-the extracted comparator in the `column` bench at tt, ss_cold, ff_hot and the crossings
-fast_cold_high and slow_hot, so that the 8x code error is centred over the stated ranges, and the 1x
-latency from the `column_1x` bench at tt, ss_cold and ff_hot. The wake is long enough for the bank's bias
+the extracted comparator in the `column` bench at tt, ss_cold, ff_hot and the six crossings, where
+it gives the smaller worst 8x code error of the two nearest counts (1.47 against 1.62 counts at 9),
+and the 1x latency from the `column_1x` bench at tt, ss_cold and ff_hot in the same way. The wake is long enough for the bank's bias
 to settle from a reference that arrives 2 us after pd falls and for y to settle within 0.1 mV.
 
 ## Performance
@@ -206,21 +206,19 @@ at every corner (`extraction`, CI run).
 
 ### Power
 
-The column power at tt exceeds 90 uW for 1x levels above about mid-scale. It reads 83.4 uW over a
-1x conversion of 3.5 nA during the first 1.8 us of integrate (code 413), and 95.9 uW at 8.2 nA
-(code 908), where the comparator waits for the ramp through most of convert (`power`, the run of
-the committed design, 2026-12-26). While it waits, its decision stage and post-amplifier copy the
-preamplifier's unbalanced diode currents with no tail, and the comparator draws about twice its
-current at balance. At code 413 the figure is made of 57.4 uW that the column's own transistors draw over one 1x
-conversion, 1.07 uW as its share of the blocks it shares, and 24.9 uW of logic, one column's logic
-and a sixteenth of the bank's. The column's own part was 45.6 uW with the earlier decision stage on a
-4:1 mirror, so the faster stage and the post-amplifier that copies it cost about 12 uW. The bank's colbias, reference and three level shifters draw 17.0 uW,
-of which a column is charged a sixteenth, and the row's two level shifters and line drivers draw
-9.0 uW, of which a column is charged a 640th. The harness feeds the shared blocks through their own
-supply sources, so the power bench prints the own and shared parts apart (`own_uw`, `shared_uw`,
-`bank_uw`, `row_uw`). The logic figure comes from OpenROAD's power report on the stock flow's routed
-bank of 16 columns, with its clock tree and extracted parasitics, at the activity of a 16-column 1x
-conversion.
+The column power at tt is 73.0 uW over a 1x conversion of 3.5 nA during the first 1.8 us of
+integrate (code 413), and 70.6 uW at 8.2 nA (code 908), where the comparator waits for the ramp
+through most of convert (`power`, extracted core, run of 2026-12-27 in the working tree). The
+comparator's decision stage and post-amplifier run on fixed tails, so its draw hardly depends on
+whether it waits, has decided, or sees the ramp reset. At code 413 the figure is made of 47.1 uW that
+the column's own transistors draw over one 1x conversion, 1.07 uW as its share of the blocks it
+shares, and 24.9 uW of logic, one column's logic and a sixteenth of the bank's. The bank's colbias,
+reference and three level shifters draw 17.0 uW, of which a column is charged a sixteenth, and the
+row's two level shifters and line drivers draw 9.0 uW, of which a column is charged a 640th. The
+harness feeds the shared blocks through their own supply sources, so the power bench prints the own
+and shared parts apart (`own_uw`, `shared_uw`, `bank_uw`, `row_uw`). The logic figure comes from
+OpenROAD's power report on the stock flow's routed bank of 16 columns, with its clock tree and
+extracted parasitics, at the activity of a 16-column 1x conversion.
 
 ### Noise
 
@@ -443,15 +441,17 @@ schematic). Auto-zero shorts each gate to its own drain through a split switch w
 to the tail while az is open. The phases are break-before-make: the switches next to x and y open,
 and only then do the midpoint ties close, and on the way back the ties open before the switches
 close. The y side is the x side at twice the width and half the resistance, and both sides carry
-half-size dummies, so no device is trimmed to one extraction. The decision stage takes an 8:1 copy
-of each diode's current into a pair of 1.2/4 um diodes beside a 10 % stronger cross-coupled pair, and
-a post-amplifier with no tail copies each decision diode at a width-to-length ratio 1.7 times larger
-into a mirror and an inverter.
+half-size dummies, so no device is trimmed to one extraction. The decision stage is a 16/1 um pmos
+pair on the preamplifier's outputs that steers a fixed 9.6 uA tail into a pair of 1.2/4 um diodes
+beside a cross-coupled pair 30 % stronger, which gives the hysteresis. The post-amplifier is an nmos
+pair on the latch's outputs with a mirror load on a fixed 4 uA tail, and drives out through two
+inverters. Its mirror load shares the cut device of the preamplifier's loads, so it leaks little in
+power-down. With every tail fixed the comparator draws about the same in each state of a conversion.
 
-The core is 102.1 um by 134.2 um (13,698 um2), against 29,918 um2 for the first drawn core. The
+The core is 102.1 um by 144.3 um (14,728 um2), against 29,918 um2 for the first drawn core. The
 hold cap lies over the switch, input and tail rows, the pole caps over the loads, and C1 and C2 beside
 the array. The input pair and the decision pair are common-centroid with dummies, the bleeders and
-mirrors are mirrored about the axis, and x and y run as mirror images with two empty tracks beside
+the decision stage's pmos pair are mirrored about the axis, and x and y run as mirror images with two empty tracks beside
 them. `make layout` draws it, checks LU.b and the wide-metal spacing with the project's own script
 (the largest distance from N+ diffusion to a substrate tie is 8.73 um against 20 um), runs DRC, LVS
 and the extraction through `signoff/comparator.toml`, and prints the extracted wiring capacitance of
@@ -459,10 +459,10 @@ each mirrored pair with `layout/pairs.py`, which fails when a judged pair differ
 
 | pair | wiring capacitance, extracted | difference |
 | --- | --- | --- |
-| x, y | 37.31 fF, 37.31 fF | 0.0 % |
-| d1, d2 | 24.66 fF, 24.97 fF | 1.3 % |
-| v1, v2 | 9.55 fF, 9.64 fF | 0.9 % |
-| o1, o2 | 3.98 fF, 3.88 fF | 2.6 % |
+| x, y | 37.31 fF, 37.36 fF | 0.1 % |
+| d1, d2 | 24.84 fF, 25.13 fF | 1.1 % |
+| v1, v2 | 12.33 fF, 12.41 fF | 0.6 % |
+| o1, o2 | 6.76 fF, 6.74 fF | 0.3 % |
 | z1, z2 | 9.00 fF, 9.27 fF | 2.9 % |
 | m1, m2, printed and not judged | 12.27 fF, 13.15 fF | 6.7 % |
 
@@ -474,12 +474,12 @@ logic and the capacitors and devices of the schematic blocks, without their wiri
 
 | part | area | basis |
 | --- | --- | --- |
-| comparator core | 13,698 um2 | drawn |
+| comparator core | 14,728 um2 | drawn |
 | column logic and a sixteenth of the bank's | 1,699 um2 | 27,189 um2 of standard cells for the bank of 16 in the stock flow, over 16 |
 | column sink | about 400 um2 | five 4/4 um hv devices with spacing |
 | a sixteenth of the ramp | about 1,000 um2 | four 59.5 um cap_cmim squares (14,161 um2) and about 1,500 um2 of devices, over 16 |
 | a sixteenth of colbias | about 60 um2 | its 0.65 pF kick capacitor and devices, over 16 |
-| column, estimated | about 17,000 um2 | |
+| column, estimated | about 18,000 um2 | |
 
 The pixel and the row's level shifters and drivers belong to the array and are not counted.
 
@@ -538,7 +538,7 @@ must turn a passing item into a failing one.
 
 ## Not run or not met
 
-- The column power at tt for 1x levels above about mid-scale (95.9 uW near code 908 against 90 uW).
+- The column power at ss_cold and ff_hot, and at 1x levels other than codes 413 and 908.
 - The pixel's gates above the kit's 3.3 V rating at ff_hot (3.60 V) and by 4 mV at tt, and the level
   shifters' and row drivers' gate stress at ff_hot (unmet, forced by the 3T pixel's gates at vdda).
 - The row line's rise above vdda when the whole array's columns move while sel is high (27.6 mV in a

@@ -524,7 +524,7 @@ once decided and 55 uA with the ramp reset (scratch deck, schematic), and a brig
 through most of convert. The decision stage is now a pmos pair that steers a fixed tail into the
 diode latch, and the post-amplifier runs on a fixed 4 uA tail and drives out through two inverters.
 With a 3.2 uA decision tail the same deck read 23.6, 21.4, 25.0 and 19.8 uA. The column now reads
-72.7 uW at code 414 and 70.4 uW at code 909 (`power`, extracted, with the 9.6 uA tail below).
+73.0 uW at code 413 and 70.6 uW at code 908 (`power`, extracted, with the 9.6 uA tail below).
 
 **Hysteresis set by the latch's excess.** With the pair on the tail, the cross-coupled devices'
 excess over the diodes sets the hysteresis alone. Recorded cuts on the schematic (a 32 um pair on
@@ -550,9 +550,28 @@ carry 12.4 and 6.8 fF of wiring, against 9.6 and 4.0 fF before. At ss_cold an 8 
 9.6 uA 10.2, 9.2 and 8.3 ns. The tail is 9.6 uA and the post-amplifier's 4 uA. With the 16/1 um
 pair the difference reads 8.5 ns at ss_cold.
 
-**Latency after the new stage.** The 8x delay fell by about 10 ns at every corner and the 1x delay
-by about 11 ns at tt (`cmp_delay`, schematic, 3.2 uA tail), so L is 8 counts at 8x and 12 at 1x,
-both one count less than before.
+**Power-down current of 99.6 nA at ff, 85 C.** With the post-amplifier's mirror load on vdd, the
+power-down current read 99.57 nA at ff, 85 C, 1.32 V, 3.6 V with worst-case passives (`pd`,
+extracted) and 100.01 nA on the schematic, against 100 nA. In power-down o1 sat below vdd, so the
+mirror copied the off input device's leakage into o2, which is held at vss. Schematic runs with one
+group of devices removed at a time put 12.6 nA in the mirror loads, 7.7 nA in the post-amplifier's
+tail, 3.0 nA in the decision pair and 2.5 nA in the decision tail. A pull-up on o1 gave 92.4 nA. The
+mirror loads now sit behind the preamplifier's cut device, 85.8 nA on the schematic and 87.0 nA
+extracted (86.99 nA at ff_hot).
+
+**Ramp bench stopped at ff, 85 C with worst-case passives.** On the cut with the mirror load on
+vdd, ngspice stopped with 'timestep too small' 22.54 us into the `ramp` bench at fast_hot_wcs, as one
+comparator's latch flipped during the 8x ramp (a diagnostic copy of the deck that saved the latch's
+nodes; signoff already runs every deck with gear integration at a reltol of 1e-4). The present cut
+runs there. The cause of the stop was not found, so it may come back with another cut.
+
+**Latency after the new stage.** The extracted 8x delay is about 5.5 ns shorter than before (58.7
+against 64.2 ns at tt and 62.4 against 67.7 ns at ss_cold, `cmp_delay`), so L is 8 counts at 8x,
+one less, and the 8x code error reads -0.62 to 1.47 counts over the six crossings (`column`,
+extracted) against -1.62 to 1.48 with L at 9. At 1x the delay fell by only 2 ns (99.6 against
+101.6 ns at tt). With L at 12 at 1x the code error read 0.66 to 0.97 counts at tt, 1.44 to 1.62 at
+ss_cold and -0.53 to -0.08 at ff_hot (`column_1x`, extracted), less centred than at 13, so L stays
+13 at 1x.
 
 ## Model
 
