@@ -3,6 +3,10 @@ Comparator offset and hysteresis after auto-zero
 .param vcol0 = {ternary_fcn(vdda < 3.2, 1.08, ternary_fcn(vdda > 3.4, 1.97, 1.5))}
 .param span = 6m
 
+* Every node gets 100 TOhm to ground. It adds under 0.04 pA a node, and without it ngspice
+* stopped with 'timestep too small' as the decision stage flipped, in two seeds of 200.
+.option rshunt=1e14
+
 * supplies
 vdd vdd 0 {vdd}
 vdda vdda 0 {vdda}

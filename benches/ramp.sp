@@ -1,5 +1,9 @@
 Ramp generator at 1x and 8x loaded by the bank, then left running
 
+* Every node gets 100 TOhm to ground. It adds under 0.04 pA a node, and without it ngspice
+* stopped with 'timestep too small' during the 1x ramp at ff_hot.
+.option rshunt=1e14
+
 * supplies
 VA vdda 0 {vdda}
 VD vdd 0 {vdd}
