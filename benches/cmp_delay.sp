@@ -2,6 +2,10 @@ Comparator delay on the ramp at 1x and 8x
 
 .param vcol0 = {ternary_fcn(vdda < 3.2, 1.08, ternary_fcn(vdda > 3.4, 1.97, 1.5))}
 
+* Every node gets 100 TOhm to ground. It adds under 0.04 pA a node, and without it ngspice
+* stopped with 'timestep too small' in this deck at ff_hot with the ramp's stop device on vss.
+.option rshunt=1e14
+
 * supplies, ramped up from 0 V so the run starts from a defined state
 vdd vdd 0 pwl(0 0 50n {vdd})
 vdda vdda 0 pwl(0 0 50n {vdda})

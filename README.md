@@ -27,7 +27,7 @@ SystemVerilog for sg13g2_stdcell at 100 MHz.
 ## Results
 
 Every figure below comes from CI's `signoff run signoff/dipslope.toml` on a clean clone
-(2026-12-26), with the comparator's C-only extraction and the other blocks as schematics with
+(2026-12-27), with the comparator's C-only extraction and the other blocks as schematics with
 estimated wire loads, one run per corner, and the logic running in Icarus through d_cosim where the
 column is simulated. The corners are tt (27 C, 3.3 V and 1.2 V), ss_cold (-20 C, 3.0 V and 1.08 V)
 and ff_hot (85 C, 3.6 V and 1.32 V). The source column says whether a figure comes from the
@@ -35,28 +35,28 @@ extracted comparator with the schematic blocks, from the real-number model, or f
 
 | figure | limit | tt | ss_cold | ff_hot | bench | source |
 | --- | --- | --- | --- | --- | --- | --- |
-| code error, 8x, three levels | within 2 counts (1.8, own row) | -0.71 to -0.16 | 0.14 to 0.61 | -0.88 to -0.45 | column | extracted |
+| code error, 8x, three levels | within 2 counts (1.8, own row) | -0.21 to 0.29 | 0.25 to 1.14 | -0.53 to 0.13 | column | extracted |
 | decisions per conversion | exactly 1 | 1 | 1 | 1 | column | extracted |
-| column drift during convert, 8x | 0.1 count, own row | 0.000 to 0.037 | -0.009 to 0.031 | 0.009 to 0.042 | column | extracted |
-| rst and sel above vdda, 640-pixel row line | at most 0 mV, own row | -1.83, -1.82 | -1.90, -1.90 | -1.79, -1.78 | column | extracted |
-| ramp INL at 1x, 10 to 90 % of the 0.5 V swing (50 to 450 mV above its reset level) | 0.49 mV | 0.233 | 0.193 | 0.263 | ramp | extracted |
-| comparator delay spread at 1x, column falls of 25 to 475 mV | under 10 ns | 0.54 | 1.15 | 3.67 | cmp_delay | extracted |
-| comparator delay, 8x, mean of five levels | | 64.2 ns | 67.7 ns | 61.8 ns | cmp_delay | extracted |
-| comparator noise at the column | 300 uV rms (270, own row) | 219 | 190 | 254 | cmp_noise | extracted |
-| residual offset, mean and 3 sigma, 30 seeds | within 3 mV (2.4, own row) | -1.13 to 1.24 | | | cmp_offset | extracted |
-| nominal offset, extracted less schematic | within 0.3 mV, own row | -0.021 | -0.090 | 0.092 | extraction | extracted and schematic |
-| 8x delay, extracted less schematic | within 10 ns, own row | 7.58 | 8.56 | 7.35 | extraction | extracted and schematic |
-| auto-zero loop phase margin | at least 60 deg | 78.8 | 73.3 | 84.5 | az_loop | extracted |
-| column power, ramp excluded, 1x level near code 413 | 90 uW | 83.4 | | | power | extracted, routed logic |
-| column power, ramp excluded, 1x level near code 900 | 90 uW, own row | 95.9 | | | power | extracted, routed logic |
-| analog power-down current | 100 nA | 3.3 | 0.5 | 88.4 | pd | extracted |
-| model less transistors, 8x, three levels | within 1 count | 0, 0, 1 | | | model | model and extracted |
-| INL of the model's 1x histogram, 16 hits a code | 1 LSB, own row at ff_hot | 0.34 | 0.35 | 0.35 | model | model |
-| dynamic range, pixel reset noise included | stretch, 54 dB | 63.7 | 64.6 | 63.5 | model | model |
+| column drift during convert, 8x | 0.1 count, own row | -0.003 to 0.037 | -0.011 to 0.031 | 0.007 to 0.041 | column | extracted |
+| rst and sel above vdda, 640-pixel row line | at most 0 mV, own row | -1.83, -1.82 | -1.90, -1.89 | -1.79, -1.78 | column | extracted |
+| ramp INL at 1x, 10 to 90 % of the 0.5 V swing (50 to 450 mV above its reset level) | 0.49 mV | 0.231 | 0.192 | 0.262 | ramp | extracted |
+| comparator delay spread at 1x, column falls of 25 to 475 mV | under 10 ns | 0.52 | 1.15 | 3.60 | cmp_delay | extracted |
+| comparator delay, 8x, mean of five levels | | 58.8 ns | 62.5 ns | 56.5 ns | cmp_delay | extracted |
+| comparator noise at the column | 300 uV rms (270, own row) | 218 | 190 | 252 | cmp_noise | extracted |
+| residual offset, mean and 3 sigma, 30 seeds | within 3 mV (2.4, own row) | -0.09 to 1.87 | | | cmp_offset | extracted |
+| nominal offset, extracted less schematic | within 0.3 mV, own row | 0.047 | -0.036 | 0.140 | extraction | extracted and schematic |
+| 8x delay, extracted less schematic | within 10 ns, own row | 7.55 | 8.55 | 7.47 | extraction | extracted and schematic |
+| auto-zero loop phase margin | at least 60 deg | 74.9 | 71.4 | 78.0 | az_loop | extracted |
+| column power, ramp excluded, 1x level near code 413 | 90 uW | 73.0 | | | power | extracted, routed logic |
+| column power, ramp excluded, 1x level near code 908 | 90 uW, own row | 70.6 | | | power | extracted, routed logic |
+| analog power-down current | 100 nA | 3.4 | 0.5 | 87.0 | pd | extracted |
+| model less transistors, 8x, three levels | within 1 count | 0, 0, 0 | | | model | model and extracted |
+| INL of the model's 1x histogram, 16 hits a code | 1 LSB, own row at ff_hot | 0.33 | 0.36 | 0.39 | model | model |
+| dynamic range, pixel reset noise included | stretch, 54 dB | 63.9 | 64.4 | 63.3 | model | model |
 | logic bench failures | 0 | 0 | | | logic | RTL around the model |
 | outputs unknown after reset | 0 | 0 | | | logic_reset | RTL and netlist |
 | violations after routing | 0 | 0 | | | flow | routed bank |
-| setup and hold slack, slow and fast, 5 % derate | at least 0 | 0.872 and 0.098 ns | | | flow | routed bank |
+| setup and hold slack, slow and fast, 5 % derate | at least 0 | 0.979 and 0.104 ns | | | flow | routed bank |
 
 The expected code is the column's fall from its level when az opens, over one count of the ramp's
 slope fitted on 10 to 90 % of its convert swing, so the ramp's release delay counts as code error.
@@ -66,14 +66,15 @@ their reset level. A bank whose columns sit at one level bows the ramp more than
 Every binding row of the specification is met at the three corners, and both `signoff run
 signoff/dipslope.toml` and `signoff run signoff/comparator.toml`, the drawn core's own configuration,
 end SIGNOFF PASS. `make crossings` runs the column, ramp, delay, auto-zero loop and power-down
-benches outside CI at six crossings of the stated ranges (extracted comparator, 2026-12-26). Every
-binding and own row that they print is met there, and the 8x code error reads -1.62 counts at its
-fast end (ff, -20 C, 1.32 V, 3.6 V) and 1.48 counts at its slow end (ss, 85 C, 1.08 V, 3.0 V).
+benches outside CI at six crossings of the stated ranges (extracted comparator, 2026-12-27). Every
+binding and own row that they print is met there, and the 8x code error reads -0.62 counts at its
+fast end (ff, -20 C, 1.32 V, 3.6 V) and 1.47 counts at its slow end (ss, 85 C, 1.08 V, 3.0 V).
 
 What is not met stands in `signoff/pending`, which CI prints:
 
-- the stretch row of ramp INL, missed at ff_hot (0.263 mV against 0.245 mV) and at ff, -20 C (0.262 mV)
-- the design review's target of 5 ns for the change of the 8x delay over the three corners (5.9 ns)
+- the stretch row of ramp INL, missed at ff_hot (0.262 mV against 0.245 mV) and at ff, -20 C (0.260 mV)
+- the design review's target of 5 ns for the change of the 8x delay over the three corners (6.0 ns)
+- `make mc`, where 3 of 200 seeded offset runs stop with 'timestep too small' as the decision stage flips
 - the stress of the pixel's gates and the level shifters, which the 3T pixel forces at vdda of 3.6 V
 - the row line's coupling from the array
 

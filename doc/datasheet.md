@@ -72,36 +72,36 @@ worst) and ff_hot (85 C, 3.6 V, 1.32 V, passives at their best).
 
 | figure | limit | tt | ss_cold | ff_hot | bench | source |
 | --- | --- | --- | --- | --- | --- | --- |
-| code error at 8x, three levels | within 2 counts, 1.8 own row | -0.71 to -0.16 | 0.14 to 0.61 | -0.88 to -0.45 | column | extracted |
+| code error at 8x, three levels | within 2 counts, 1.8 own row | -0.21 to 0.29 | 0.25 to 1.14 | -0.53 to 0.13 | column | extracted |
 | decisions per conversion | exactly 1 | 1 | 1 | 1 | column | extracted |
-| column drift during convert, 8x | 0.1 count, own row | 0.000 to 0.037 | -0.009 to 0.031 | 0.009 to 0.042 | column | extracted |
-| rst and sel above vdda | at most 0 mV, own row | -1.83, -1.82 | -1.90, -1.90 | -1.79, -1.78 | column | extracted |
+| column drift during convert, 8x | 0.1 count, own row | -0.003 to 0.037 | -0.011 to 0.031 | 0.007 to 0.041 | column | extracted |
+| rst and sel above vdda | at most 0 mV, own row | -1.83, -1.82 | -1.90, -1.89 | -1.79, -1.78 | column | extracted |
 | sink headroom at full scale | above 0 V | 0.73 V | 0.41 V | 1.07 V | column | extracted |
-| ramp INL at 1x, 10 to 90 % of the 0.5 V swing (50 to 450 mV above its reset level) | 0.49 mV (stretch 0.245 mV) | 0.233 | 0.193 | 0.263 | ramp | extracted |
+| ramp INL at 1x, 10 to 90 % of the 0.5 V swing (50 to 450 mV above its reset level) | 0.49 mV (stretch 0.245 mV) | 0.231 | 0.192 | 0.262 | ramp | extracted |
 | 8x slope over eight times 1x | 0.99 to 1.01, own row | 0.9999 | 0.9999 | 0.9999 | ramp | extracted |
 | comparators of 16 that decide, 1x and 8x | 16, own rows | 16, 16 | 16, 16 | 16, 16 | ramp | extracted |
 | slope over the last 5 % of convert | at least 0.95, own row | 0.995 | 0.997 | 0.988 | ramp | extracted |
-| comparator delay at 1x, mean of five levels | | 101.6 ns | 104.6 ns | 93.6 ns | cmp_delay | extracted |
-| comparator delay at 8x, mean of five levels | | 64.2 ns | 67.7 ns | 61.8 ns | cmp_delay | extracted |
-| comparator delay spread at 1x, column falls of 25 to 475 mV | under 10 ns | 0.54 | 1.15 | 3.67 | cmp_delay | extracted |
-| comparator noise at the column | within 300 uV rms, 270 own row | 219 | 190 | 254 | cmp_noise | extracted |
-| residual offset, mean and 3 sigma, 30 seeds | within 3 mV, 2.4 own row | -1.13 to 1.24 | | | cmp_offset | extracted |
-| nominal offset, extracted less schematic | within 0.3 mV, own row | -0.021 | -0.090 | 0.092 | extraction | extracted, schematic |
-| 8x delay, extracted less schematic | within 10 ns, own row | 7.58 | 8.56 | 7.35 | extraction | extracted, schematic |
-| auto-zero loop phase margin | at least 60 deg | 78.8 | 73.3 | 84.5 | az_loop | extracted |
-| auto-zero loop gain | | 19.9 | 22.9 | 17.0 | az_loop | extracted |
-| y at az opening after pd, from its final value | within 0.1 mV, own row | 0.068 | 0.053 | 0.066 | az_settling | extracted |
-| column power, ramp excluded, 1x level near code 413 | within 90 uW | 83.4 | | | power | extracted and routed logic |
-| column power, ramp excluded, 1x level near code 900 | within 90 uW, own row | 95.9 | | | power | extracted and routed logic |
-| analog power-down current | within 100 nA | 3.3 | 0.5 | 88.4 | pd | extracted |
-| model less transistors, 8x, three levels | within 1 count | 0, 0, 1 | | | model | model and extracted |
-| INL of the model's 1x histogram, 16 hits a code | 1 LSB, own row at ff_hot | 0.34 | 0.35 | 0.35 | model | model |
-| dynamic range with the pixel's reset noise | stretch, at least 54 dB | 63.7 | 64.6 | 63.5 | model | model |
+| comparator delay at 1x, mean of five levels | | 99.5 ns | 102.9 ns | 92.7 ns | cmp_delay | extracted |
+| comparator delay at 8x, mean of five levels | | 58.8 ns | 62.5 ns | 56.5 ns | cmp_delay | extracted |
+| comparator delay spread at 1x, column falls of 25 to 475 mV | under 10 ns | 0.52 | 1.15 | 3.60 | cmp_delay | extracted |
+| comparator noise at the column | within 300 uV rms, 270 own row | 218 | 190 | 252 | cmp_noise | extracted |
+| residual offset, mean and 3 sigma, 30 seeds | within 3 mV, 2.4 own row | -0.09 to 1.87 | | | cmp_offset | extracted |
+| nominal offset, extracted less schematic | within 0.3 mV, own row | 0.047 | -0.036 | 0.140 | extraction | extracted, schematic |
+| 8x delay, extracted less schematic | within 10 ns, own row | 7.55 | 8.55 | 7.47 | extraction | extracted, schematic |
+| auto-zero loop phase margin | at least 60 deg | 74.9 | 71.4 | 78.0 | az_loop | extracted |
+| auto-zero loop gain | | 19.8 | 22.9 | 17.0 | az_loop | extracted |
+| y at az opening after pd, from its final value | within 0.1 mV, own row | 0.063 | 0.055 | 0.062 | az_settling | extracted |
+| column power, ramp excluded, 1x level near code 413 | within 90 uW | 73.0 | | | power | extracted and routed logic |
+| column power, ramp excluded, 1x level near code 908 | within 90 uW, own row | 70.6 | | | power | extracted and routed logic |
+| analog power-down current | within 100 nA | 3.4 | 0.5 | 87.0 | pd | extracted |
+| model less transistors, 8x, three levels | within 1 count | 0, 0, 0 | | | model | model and extracted |
+| INL of the model's 1x histogram, 16 hits a code | 1 LSB, own row at ff_hot | 0.33 | 0.36 | 0.39 | model | model |
+| dynamic range with the pixel's reset noise | stretch, at least 54 dB | 63.9 | 64.4 | 63.3 | model | model |
 | failures of the logic bench | 0 | 0 | | | logic | RTL around the model |
 | outputs unknown after reset | 0 | 0 | | | logic_reset | RTL and netlist |
 | violations after routing | 0 | 0 | | | flow | routed bank |
-| worst setup slack, slow and fast, 5 % derate | at least 0 | 0.872 ns | | | flow | routed bank |
-| worst hold slack, slow and fast, 5 % derate | at least 0 | 0.098 ns | | | flow | routed bank |
+| worst setup slack, slow and fast, 5 % derate | at least 0 | 0.979 ns | | | flow | routed bank |
+| worst hold slack, slow and fast, 5 % derate | at least 0 | 0.104 ns | | | flow | routed bank |
 
 The expected code is the column's fall from its level when az opens, over one count of the ramp's
 slope fitted on 10 to 90 % of its convert swing, so the ramp's release delay counts as code error.
@@ -111,9 +111,9 @@ their reset level. A bank whose columns sit at one level bows the ramp more than
 The model rows judge tt (agreement) and ff_hot (INL), and the logic and flow rows run once with no
 analog corner, so their values sit in the tt column.
 
-At 1x the `column_1x` bench converts the same three levels with a code error of -0.36 to -0.04
-count at tt, 0.43 to 0.59 at ss_cold and -1.56 to -1.08 at ff_hot (`column_1x` at each corner,
-2026-12-26, in the working tree on the committed design), with one decision in every conversion.
+At 1x the `column_1x` bench converts the same three levels with a code error of -0.33 to -0.03
+count at tt, 0.44 to 0.63 at ss_cold and -1.53 to -1.08 at ff_hot (`column_1x` at each corner,
+2026-12-27, in the working tree on the committed design), with one decision in every conversion.
 
 ![Three conversions at 8x](column_tt.png)
 
@@ -126,7 +126,7 @@ conversion. Both plots are generated by `doc/plots.py` from the benches' wavefor
 The plot shows the ramp's deviation from its best-fit line in the `ramp` bench at tt (CI run), with all 16
 extracted comparators on the bus and their columns spread evenly from 30 to 530 mV below their reset
 level. The bow is larger than with the first drawn core (0.174 mV at tt,
-0.204 mV at ff_hot), so the stretch row of 0.245 mV is missed at ff_hot (0.263 mV). Its cause in the
+0.204 mV at ff_hot), so the stretch row of 0.245 mV is missed at ff_hot (0.262 mV). Its cause in the
 new comparator's load on the bus has not been separated.
 
 ### Input range and gain
@@ -172,43 +172,37 @@ spans 51.21 to 52.23 expected counts (`column`, extracted comparator, 2026-12-26
 on the committed design). The codes read 51 and 52, with code errors from -0.68 to 0.23 count, within
 the design review's target of +-0.75 count at tt.
 
-The comparator's delay at 8x changes by 5.9 ns over the three corners on the extracted core (64.2,
-67.7 and 61.8 ns), against the 5 ns that the design review asked for, and by 17.4 ns over the six
-crossings (56.1 ns at fast_cold_high to 73.5 ns at slow_hot, `make crossings`). About half of the
+The comparator's delay at 8x changes by 6.0 ns over the three corners on the extracted core (58.8,
+62.5 and 56.5 ns), against the 5 ns that the design review asked for, and by 17.2 ns over the six
+crossings (50.8 ns at fast_cold_high to 68.0 ns at slow_hot, `make crossings`). About half of the
 change over the corners comes from the real 8x ramp, whose slope is 19 % lower at ss_cold than at
-ff_hot. The miss stands in `signoff/pending`. On the schematic the delay reads 56.6, 59.2 and
-54.5 ns (`extraction`, CI run).
+ff_hot. The miss stands in `signoff/pending`. On the schematic the delay reads 51.3, 54.0 and
+49.0 ns (`extraction`, CI run).
 
 ### Mismatch
 
 `make mc` runs 200 seeded offset samples at tt on the extracted comparator and prints their summary
-with `doc/mc_summary.py` (run on 2026-12-26 on the committed design, in the working tree).
+with `doc/mc_summary.py`. On the present comparator it does not complete: in the run of 2026-12-27
+on the committed design, in the working tree, 3 of the 200 runs (seeds 147, 178 and 194) stopped with
+ngspice's 'timestep too small' as the decision stage flipped, and the summary script refuses an
+incomplete set, so no 200-sample figures are given. This stands in `signoff/pending`.
 
-| figure | value |
-| --- | --- |
-| offset mean | 0.152 mV |
-| offset sigma | 0.476 mV |
-| mean minus and plus 3 sigma | -1.28 to 1.58 mV |
-| worst sample | 1.22 mV (sample 186) |
-| hysteresis | 0.28 to 1.71 mV, mean 0.96 mV, sigma 0.27 mV |
-| samples without hysteresis | 0 of 200 |
-
-CI's 30 samples read -1.13 to 1.24 mV (mean 0.05 mV, sigma 0.40 mV), so both runs meet the
-specification's 3 mV and the 2.4 mV that the core is held to. The sigma grew from 0.39 mV to
-0.48 mV over 200 samples when the decision stage went from 2.4/8 um devices on a 4:1 mirror to
-1.2/4 um devices on an 8:1 mirror of half the area. On that earlier stage, and before the auto-zero
-drivers were widened, mismatch on one group of devices at a time (30 samples each, schematic) read a
-column-referred sigma of 0.19 mV for the input pair, 0.18 mV for the auto-zero switches, 0.14 mV
-for the decision stage, 0.08 mV for the bias and 0.06 mV for the loads. The breakdown was not
-repeated on the present stage. Without mismatch the
-extracted core reads 0.14, -0.01 and 0.27 mV at tt, ss_cold and ff_hot, within 0.1 mV of its schematic
-at every corner (`extraction`, CI run).
+CI's 30 samples read 0.33 to 1.93 mV (mean 0.89 mV, sigma 0.33 mV, mean less and plus 3 sigma -0.09
+to 1.87 mV), within the specification's 3 mV and the 2.4 mV that the core is held to. The offset is
+the rising trip less the az level, so about half of the hysteresis, 1.81 to 2.42 mV over the same
+samples (mean 2.11 mV), sits in its mean. On an earlier decision stage (2.4/8 um devices on a 4:1
+mirror, before the auto-zero drivers were widened), mismatch on one group of devices at a time (30
+samples each, schematic) read a column-referred sigma of 0.19 mV for the input pair, 0.18 mV for the
+auto-zero switches, 0.14 mV for the decision stage, 0.08 mV for the bias and 0.06 mV for the loads.
+The breakdown was not repeated on the present stage. Without mismatch the extracted core reads 0.87,
+0.57 and 1.08 mV at tt, ss_cold and ff_hot, within 0.14 mV of its schematic at every corner
+(`extraction`, CI run).
 
 ### Power
 
 The column power at tt is 73.0 uW over a 1x conversion of 3.5 nA during the first 1.8 us of
 integrate (code 413), and 70.6 uW at 8.2 nA (code 908), where the comparator waits for the ramp
-through most of convert (`power`, extracted core, run of 2026-12-27 in the working tree). The
+through most of convert (`power`, extracted core, CI run). The
 comparator's decision stage and post-amplifier run on fixed tails, so its draw hardly depends on
 whether it waits, has decided, or sees the ramp reset. At code 413 the figure is made of 47.1 uW that
 the column's own transistors draw over one 1x conversion, 1.07 uW as its share of the blocks it
@@ -224,7 +218,7 @@ extracted parasitics, at the activity of a 16-column 1x conversion.
 
 The comparator's noise is an estimate from `.noise` at the operating point after auto-zero, with the
 kT/C of x, y and the ramp added, because ngspice has no periodic noise analysis. At ff_hot it is made
-of the preamplifier (153 uV), the kT/C of x (179 uV) and y (85 uV), and the ramp (43 uV), 254 uV in
+of the preamplifier (145 uV), the kT/C of x (182 uV) and y (88 uV), and the ramp (43 uV), 252 uV in
 all. Below 400 kHz the held comparator's coupling from its later stages back to x reads as negative
 capacitance on the drawn core, so the capacitances are taken above it.
 
@@ -245,33 +239,32 @@ The parameters of the CI run are:
 
 | parameter | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| soft reset slope S | 25.6 mV | 22.3 mV | 28.7 mV |
-| reset law against the short resets | 0.10 mV | 1.37 mV | 3.75 mV |
+| soft reset slope S | 25.6 mV | 22.3 mV | 28.8 mV |
+| reset law against the short resets | 0.10 mV | 1.35 mV | 3.69 mV |
 | rst feedthrough F | 31.7 mV | 26.4 mV | 38.0 mV |
 | pixel reset noise at pd | 303 uV | 266 uV | 346 uV |
 | column's rise while the 8x ramp runs | 2.01 mV | 1.77 mV | 2.29 mV |
 | ramp start delay, 1x and 8x | 17.4 ns, 8.2 ns | 17.7 ns, 9.8 ns | 18.0 ns, 7.4 ns |
-| ramp INL of the fitted law | 0.014 LSB | 0.014 LSB | 0.013 LSB |
-| residual offset, nominal | 0.14 mV | -0.01 mV | 0.27 mV |
-| hysteresis | 0.94 mV | 1.13 mV | -0.12 mV |
-| comparator noise | 219 uV | 190 uV | 254 uV |
-| delay at 8x, offset's share taken out | 63.8 ns | 67.6 ns | 61.3 ns |
-| delay exponent n | 0.212 | 0.210 | 0.183 |
+| ramp INL of the fitted law | 0.013 LSB | 0.013 LSB | 0.013 LSB |
+| residual offset, nominal | 0.87 mV | 0.57 mV | 1.08 mV |
+| hysteresis | 2.12 mV | 2.10 mV | 1.12 mV |
+| comparator noise | 218 uV | 190 uV | 252 uV |
+| delay at 8x, offset's share taken out | 57.0 ns | 61.1 ns | 54.5 ns |
+| delay exponent n | 0.195 | 0.200 | 0.167 |
 
-The hysteresis that `cmp_offset` reads at ff_hot is masked by x's drift over its 100 us sweep at
-85 C, which moves the falling trip by more than the stage's hysteresis, so the figure there is not
-the decision stage's own.
+At ff_hot x drifts over the offset bench's 100 us sweep at 85 C, which moves the falling trip, so
+the hysteresis read there is not the decision stage's own.
 
 At tt the model's codes for the column bench's three levels at 8x differ from the column on
-transistors in the same run by 0, 0 and 1 counts. In CI the column
+transistors in the same run by 0, 0 and 0 counts. In CI the column
 on transistors runs beside the model only at tt, where the agreement is judged, because it takes
 about 7 minutes. `make model` compares the other corners as well.
 
 The model leaves out the ramp's kickback from the bank's other comparators (the `ramp` bench has it),
 the column's settling after the photocurrent, the photodiode's leakage, mismatch, and the delay's
-change with the column level. The reset law's largest miss, 3.9 mV after a bright frame at ff_hot
-(1.0 mV after a dark one), sits in the reset level that az stores, and moves the code only through
-the creep in the 10 ns before rst falls.
+change with the column level. The reset law's largest miss against the short resets, 3.69 mV at
+ff_hot in the CI run, sits in the reset level that az stores, and moves the code only through the
+creep in the 10 ns before rst falls.
 
 ### Ramp histogram and dynamic range
 
@@ -285,22 +278,19 @@ codes with the pixel's reset noise and the comparator's noise, quantisation incl
 
 | corner | INL (LSB) | DNL (LSB) | dark rms (LSB) | dynamic range | model less transistors, 8x, three levels |
 | --- | --- | --- | --- | --- | --- |
-| tt | 0.18 | 0.27 | 0.64 | 63.7 dB | 0, 0, 1 |
-| ss_cold | 0.54 | 0.58 | 0.58 | 64.6 dB | 0, 0, 0 |
-| ff_hot | 0.21 | 0.25 | 0.65 | 63.5 dB | 0, 0, 1 |
+| tt | 0.19 | 0.25 | 0.63 | 63.9 dB | 0, 0, 0 |
+| ss_cold | 0.18 | 0.27 | 0.60 | 64.4 dB | 1, 0, 0 |
+| ff_hot | 0.21 | 0.27 | 0.67 | 63.3 dB | 1, 0, 0 |
 
-`make model` ran in the working tree on the committed design on 2026-12-26, with the crossings
+`make model` ran in the working tree on the committed design on 2026-12-27, with the crossings
 sharing the cores. With `compare=1` it also runs the column on transistors beside the model at
 ss_cold and ff_hot, where CI does not, and the agreement holds within one count at all three corners.
-At ss_cold the INL of 0.54 LSB sits at the lowest code alone, whose DNL reads -0.58 LSB, and elsewhere
-the INL stays within about 0.2 LSB at every corner. The cause of the short lowest code at ss_cold was
-not analysed.
 
 ![Model histogram INL and DNL at 1x](model_histogram.png)
 
 The plot is generated by `doc/model_summary.py` from the `make model` run. CI runs the same bench
-with 16 hits a code, where the spread of the estimate is twice as large and the INL read 0.34, 0.35
-and 0.35 LSB at tt, ss_cold and ff_hot. The ramp law's own INL is under 0.01 LSB at every corner.
+with 16 hits a code, where the spread of the estimate is twice as large and the INL read 0.33, 0.36
+and 0.39 LSB at tt, ss_cold and ff_hot. The ramp law's own INL is under 0.01 LSB at every corner.
 
 ## Logic
 
@@ -337,10 +327,10 @@ in its own session, at 100 MHz with a 5 % derate.
 | --- | --- |
 | failures of the logic bench | 0 of 414 checks |
 | unknown outputs after reset, RTL and netlist | 0 and 0 |
-| standard cells, fillers excluded | 1,714 cells, 27,189 um2 |
+| standard cells, fillers excluded | 1,685 cells, 27,056 um2 |
 | violations after detailed routing | 0 |
-| setup slack, slow and fast | 0.872 ns and 1.881 ns |
-| hold slack, slow and fast | 0.253 ns and 0.098 ns |
+| setup slack, slow and fast | 0.979 ns and 1.881 ns |
+| hold slack, slow and fast | 0.255 ns and 0.104 ns |
 | clock gating and latch checks, each corner | 33 and 33, none unchecked |
 
 The clock tree is built only on clk, the bank's gated clock and the 16 columns' capture clocks, with
@@ -390,10 +380,10 @@ outputs are high. A ramp left running stops between 1.07 V (ff_hot) and 1.48 V (
 
 | case | limit | tt | ss_cold | ff_hot | bench |
 | --- | --- | --- | --- | --- | --- |
-| peak x and lv gate stress, clock stopped in convert | 1.5 V | 1.31 V | 1.20 V | 1.41 V | runaway_clock |
+| peak x and lv gate stress, clock stopped in convert | 1.5 V | 1.32 V | 1.21 V | 1.42 V | runaway_clock |
 | peak x and lv gate stress, vdd lost in convert | 1.5 V | 1.26 V | 1.16 V | 1.36 V | runaway_vdd |
-| highest level shifter output without vdd | 0.3 V | 26 nV | 23 nV | 92 nV | runaway_vdd |
-| highest x of 16 comparators, ramp left running | 1.5 V | 1.14 V | 1.09 V | 1.21 V | ramp |
+| highest level shifter output without vdd | 0.3 V | 27 nV | 23 nV | 92 nV | runaway_vdd |
+| highest x of 16 comparators, ramp left running | 1.5 V | 1.15 V | 1.09 V | 1.22 V | ramp |
 
 x itself stays at or below 1.22 V in every case. The rest of each figure is the gate stress of the
 auto-zero devices while az switches. Before the az input was given empty tracks in the drawn core, its
@@ -475,7 +465,7 @@ logic and the capacitors and devices of the schematic blocks, without their wiri
 | part | area | basis |
 | --- | --- | --- |
 | comparator core | 14,728 um2 | drawn |
-| column logic and a sixteenth of the bank's | 1,699 um2 | 27,189 um2 of standard cells for the bank of 16 in the stock flow, over 16 |
+| column logic and a sixteenth of the bank's | 1,691 um2 | 27,056 um2 of standard cells for the bank of 16 in the stock flow, over 16 |
 | column sink | about 400 um2 | five 4/4 um hv devices with spacing |
 | a sixteenth of the ramp | about 1,000 um2 | four 59.5 um cap_cmim squares (14,161 um2) and about 1,500 um2 of devices, over 16 |
 | a sixteenth of colbias | about 60 um2 | its 0.65 pF kick capacitor and devices, over 16 |
@@ -490,8 +480,10 @@ The picture is generated from the GDS by `layout/snapshot.py` (`make doc/compara
 ## Crossings
 
 `make crossings` runs each block's shortest bench at six crossings of the corners in
-`benches/crossings.toml`, once and outside CI (2026-12-26, extracted comparator, in the working tree
-on the committed design, with the other sweeps sharing the cores).
+`benches/crossings.toml`, once and outside CI. The figures below come from those benches run through
+`signoff sim` on 2026-12-27 with the extracted comparator of the committed design, in the working
+tree, with other sweeps sharing the cores; pd and the ramp at fast_hot_wcs were run in a separate
+call of the same benches.
 
 | crossing | process, temperature, vdd, vdda, passives |
 | --- | --- |
@@ -504,25 +496,24 @@ on the committed design, with the other sweeps sharing the cores).
 
 | figure | limit | slow_cold | slow_hot | fast_cold_high | fast_hot_low | slow_cold_bcs | fast_hot_wcs |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| code error at 8x, three levels (column) | within 2 counts | -0.07 to 0.30 | 1.12 to 1.48 | -1.62 to -1.29 | -0.02 to 0.37 | -0.31 to 0.07 | -0.30 to 0.08 |
+| code error at 8x, three levels (column) | within 2 counts | 0.16 to 0.93 | 1.12 to 1.47 | -0.62 to -0.29 | 0.37 to 0.98 | -0.05 to 0.69 | -0.04 to 0.70 |
 | decisions per conversion (column) | exactly 1 | 1 | 1 | 1 | 1 | 1 | 1 |
-| rst and sel above vdda (column) | at most 0 mV | -1.89 | -1.65 | -2.10 | -1.39 | -1.89 | -1.78 |
-| comparator delay at 8x (cmp_delay) | | 66.0 ns | 73.5 ns | 56.1 ns | 65.9 ns | 64.2 ns | 64.7 ns |
-| delay spread at 1x, column falls of 25 to 475 mV (cmp_delay) | under 10 ns | 1.20 | 0.26 | 1.82 | 3.34 | 1.19 | 4.46 |
-| auto-zero phase margin (az_loop) | at least 60 deg | 72.4 | 82.1 | 75.6 | 83.0 | 72.8 | 82.5 |
-| power-down current (pd) | within 100 nA | 0.49 | 5.19 | 7.84 | 71.4 | 0.49 | 88.5 |
-| ramp INL at 1x, 10 to 90 % of the 0.5 V swing (ramp) | 0.49 mV | 0.206 | 0.188 | 0.262 | 0.237 | 0.220 | 0.230 |
-| highest x with the ramp left running (ramp) | 1.5 V | 1.08 V | 0.99 V | 1.29 V | 0.99 V | 1.07 V | 1.22 V |
+| rst and sel above vdda (column) | at most 0 mV | -1.89 | -1.65 | -2.10 | -1.40 | -1.89 | -1.78 |
+| comparator delay at 8x (cmp_delay) | | 60.8 ns | 68.0 ns | 50.8 ns | 60.7 ns | 59.0 ns | 59.3 ns |
+| delay spread at 1x, column falls of 25 to 475 mV (cmp_delay) | under 10 ns | 1.16 | 0.25 | 1.77 | 3.32 | 1.19 | 4.39 |
+| auto-zero phase margin (az_loop) | at least 60 deg | 71.0 | 78.9 | 71.9 | 75.8 | 71.0 | 75.0 |
+| power-down current (pd) | within 100 nA | 0.52 | 5.50 | 8.28 | 69.4 | 0.52 | 87.0 |
+| ramp INL at 1x, 10 to 90 % of the 0.5 V swing (ramp) | 0.49 mV | 0.205 | 0.189 | 0.260 | 0.236 | 0.220 | 0.229 |
+| highest x with the ramp left running (ramp) | 1.5 V | 1.08 V | 1.00 V | 1.29 V | 1.00 V | 1.07 V | 1.23 V |
 
 Every row is met at every crossing, and all 16 comparators of the ramp bench decide at both slopes.
-The comparator's 8x delay changes by 17.4 ns over the crossings, from 56.1 ns at fast_cold_high to
-73.5 ns at slow_hot, and the ramp's release adds 5.2 ns more at slow_hot than at fast_cold_high, so
-the code error at 8x sits between -1.62 counts at the fast, cold end and 1.48 counts at the slow, hot
-end. Three levels do not show the whole quantisation. A diagnostic script (not committed) timed each
-decision from the convert edge in the same runs: before quantisation the error reads -0.73 to -0.77
-count at fast_cold_high and 1.52 to 1.56 counts at slow_hot, so a level anywhere in the range reads
-between -1.77 and 1.56 counts at these crossings. The stretch row of ramp INL (0.245 mV) is missed at
-fast_cold_high (0.262 mV), as it is at ff_hot.
+The comparator's 8x delay changes by 17.2 ns over the crossings, from 50.8 ns at fast_cold_high to
+68.0 ns at slow_hot, and with the ramp's later release at slow_hot the code error at 8x sits between
+-0.62 counts at the fast, cold end and 1.47 counts at the slow, hot end. Three levels do not show the
+whole quantisation: a level between them may read up to one count further from the expected code
+than these three do, and no timing of each decision before quantisation was made on this
+comparator. The stretch row of ramp INL (0.245 mV) is missed at fast_cold_high (0.260 mV), as it is
+at ff_hot.
 
 ## Planted faults
 
@@ -545,7 +536,7 @@ must turn a passing item into a failing one.
   block run outside CI), which the column bench cannot show.
 - The stretch row of ramp INL at ff_hot (0.263 mV against 0.245 mV).
 - The model's agreement at ss_cold and ff_hot in CI, where the column on transistors is not run
-  beside it. `make model` runs it (0, 0, 0 counts at ss_cold and 0, 0, 1 at ff_hot).
+  beside it. `make model` runs it (1, 0, 0 counts at ss_cold and at ff_hot).
 - Mismatch at ss_cold and ff_hot, and mismatch of the ramp and the bias.
 - The vdda step away from tt.
 - The code error at 8x at crossings of the stated ranges other than the six in `benches/crossings.toml`,

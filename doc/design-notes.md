@@ -563,7 +563,16 @@ extracted (86.99 nA at ff_hot).
 vdd, ngspice stopped with 'timestep too small' 22.54 us into the `ramp` bench at fast_hot_wcs, as one
 comparator's latch flipped during the 8x ramp (a diagnostic copy of the deck that saved the latch's
 nodes; signoff already runs every deck with gear integration at a reltol of 1e-4). The present cut
-runs there. The cause of the stop was not found, so it may come back with another cut.
+runs there. The cause of the stop was not found, so it may come back with another cut. On the
+present cut CI's ramp bench stopped in the same way at ff_hot during the 1x ramp, and the offset
+bench at seeds 15 and 74 of 200 as the decision stage flipped (a copy of the failing offset run with
+the comparator's nodes saved). A 100 TOhm shunt on every node (`rshunt`), as the power-down and
+runaway benches have, let both seeds run, and both decks now carry it. The next CI run stopped in
+the same way in the delay deck at ff_hot under the planted fault that ties the ramp's stop device to
+vss, and that deck carries the shunt as well. With the shunt, `make mc` stopped at three other seeds
+(147, 178 and 194) of 200, so the shunt moves the stops rather than removing their cause, which is
+not found. A 300 fF cap from pr to vdd, tried on copies of the failing runs, let four of five offset
+seeds and the faulted delay deck run; it is not drawn.
 
 **Latency after the new stage.** The extracted 8x delay is about 5.5 ns shorter than before (58.7
 against 64.2 ns at tt and 62.4 against 67.7 ns at ss_cold, `cmp_delay`), so L is 8 counts at 8x,
