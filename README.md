@@ -40,12 +40,12 @@ extracted comparator with the schematic blocks, from the real-number model, or f
 | column drift during convert, 8x | 0.1 count, own row | -0.003 to 0.037 | -0.011 to 0.031 | 0.007 to 0.041 | column | extracted |
 | rst and sel above vdda, 640-pixel row line | at most 0 mV, own row | -1.83, -1.82 | -1.90, -1.89 | -1.79, -1.78 | column | extracted |
 | ramp INL at 1x, 10 to 90 % of the 0.5 V swing (50 to 450 mV above its reset level) | 0.49 mV | 0.231 | 0.192 | 0.262 | ramp | extracted |
-| comparator delay spread at 1x, column falls of 25 to 475 mV | under 10 ns | 0.52 | 1.15 | 3.60 | cmp_delay | extracted |
+| comparator delay spread at 1x, column falls of 25 to 475 mV | under 10 ns | 0.54 | 1.17 | 3.59 | cmp_delay | extracted |
 | comparator delay, 8x, mean of five levels | | 58.8 ns | 62.5 ns | 56.5 ns | cmp_delay | extracted |
 | comparator noise at the column | 300 uV rms (270, own row) | 218 | 190 | 252 | cmp_noise | extracted |
 | residual offset, mean and 3 sigma, 30 seeds | within 3 mV (2.4, own row) | -0.09 to 1.87 | | | cmp_offset | extracted |
 | nominal offset, extracted less schematic | within 0.3 mV, own row | 0.047 | -0.036 | 0.140 | extraction | extracted and schematic |
-| 8x delay, extracted less schematic | within 10 ns, own row | 7.55 | 8.55 | 7.47 | extraction | extracted and schematic |
+| 8x delay, extracted less schematic | within 10 ns, own row | 7.57 | 8.53 | 7.46 | extraction | extracted and schematic |
 | auto-zero loop phase margin | at least 60 deg | 74.9 | 71.4 | 78.0 | az_loop | extracted |
 | column power, ramp excluded, 1x level near code 413 | 90 uW | 73.0 | | | power | extracted, routed logic |
 | column power, ramp excluded, 1x level near code 908 | 90 uW, own row | 70.6 | | | power | extracted, routed logic |

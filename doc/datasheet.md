@@ -12,7 +12,7 @@ C-only extraction, with the pixel, sink, bias, ramp and level shifters as schema
 wire loads. A figure marked "extracted" comes from such a run, one marked "schematic" from a run of
 the schematic comparator, and one marked "model" from the real-number model. Unless a run is named,
 a figure comes from CI's `signoff run signoff/dipslope.toml` on a clean clone of the design as
-committed (2026-12-26, 43.3 minutes for the whole of CI on 8 cores, shared for part of the run with a recorded sweep),
+committed (2026-12-27, 32.1 minutes for the whole of CI on 8 cores, with nothing else running),
 one run per corner.
 
 ## Pins of one column and its bank
@@ -61,9 +61,10 @@ that CI does not run are listed under Crossings.
 L is 8 counts at 8x, with the ramp released on the rising clock edge, and 13 counts at 1x, with the
 ramp released on the falling edge half a cycle before the count starts. The 8x latency was set from
 the extracted comparator in the `column` bench at tt, ss_cold, ff_hot and the six crossings, where
-it gives the smaller worst 8x code error of the two nearest counts (1.47 against 1.62 counts at 9),
-and the 1x latency from the `column_1x` bench at tt, ss_cold and ff_hot in the same way. The wake is long enough for the bank's bias
-to settle from a reference that arrives 2 us after pd falls and for y to settle within 0.1 mV.
+it gives the smaller worst 8x code error of the two nearest counts (1.47 counts, against 1.62 at 9,
+which is the same runs less one count), and the 1x latency from the `column_1x` bench at tt, ss_cold
+and ff_hot in the same way. The wake is long enough for the bank's bias to settle from a reference
+that arrives 2 us after pd falls and for y to settle within 0.1 mV.
 
 ## Performance
 
@@ -83,11 +84,11 @@ worst) and ff_hot (85 C, 3.6 V, 1.32 V, passives at their best).
 | slope over the last 5 % of convert | at least 0.95, own row | 0.995 | 0.997 | 0.988 | ramp | extracted |
 | comparator delay at 1x, mean of five levels | | 99.5 ns | 102.9 ns | 92.7 ns | cmp_delay | extracted |
 | comparator delay at 8x, mean of five levels | | 58.8 ns | 62.5 ns | 56.5 ns | cmp_delay | extracted |
-| comparator delay spread at 1x, column falls of 25 to 475 mV | under 10 ns | 0.52 | 1.15 | 3.60 | cmp_delay | extracted |
+| comparator delay spread at 1x, column falls of 25 to 475 mV | under 10 ns | 0.54 | 1.17 | 3.59 | cmp_delay | extracted |
 | comparator noise at the column | within 300 uV rms, 270 own row | 218 | 190 | 252 | cmp_noise | extracted |
 | residual offset, mean and 3 sigma, 30 seeds | within 3 mV, 2.4 own row | -0.09 to 1.87 | | | cmp_offset | extracted |
 | nominal offset, extracted less schematic | within 0.3 mV, own row | 0.047 | -0.036 | 0.140 | extraction | extracted, schematic |
-| 8x delay, extracted less schematic | within 10 ns, own row | 7.55 | 8.55 | 7.47 | extraction | extracted, schematic |
+| 8x delay, extracted less schematic | within 10 ns, own row | 7.57 | 8.53 | 7.46 | extraction | extracted, schematic |
 | auto-zero loop phase margin | at least 60 deg | 74.9 | 71.4 | 78.0 | az_loop | extracted |
 | auto-zero loop gain | | 19.8 | 22.9 | 17.0 | az_loop | extracted |
 | y at az opening after pd, from its final value | within 0.1 mV, own row | 0.063 | 0.055 | 0.062 | az_settling | extracted |
@@ -153,8 +154,9 @@ integrating capacitor and the bias current.
 ### Code error over levels and corners
 
 `make levels` converts eight levels from the dark pedestal to the top of the pixel's swing at 8x at
-each corner (`levels`, extracted comparator, 2026-12-26, in the working tree on the committed
-design).
+each corner (`levels`, extracted comparator, 2026-12-26, in the working tree, on the comparator
+before its decision stage and post-amplifier got fixed tails, with L at 9 counts at 8x). It was not
+run again on the present comparator, so this table is of the earlier one.
 
 | corner | expected codes | code error | worst |
 | --- | --- | --- | --- |
@@ -169,15 +171,15 @@ with the same bench and design.
 
 `make steps` steps the middle level at tt and 8x over 12 levels 7 pA of photocurrent apart, which
 spans 51.21 to 52.23 expected counts (`column`, extracted comparator, 2026-12-26, in the working tree
-on the committed design). The codes read 51 and 52, with code errors from -0.68 to 0.23 count, within
+on the earlier comparator, not run again on the present one). The codes read 51 and 52, with code errors from -0.68 to 0.23 count, within
 the design review's target of +-0.75 count at tt.
 
 The comparator's delay at 8x changes by 6.0 ns over the three corners on the extracted core (58.8,
 62.5 and 56.5 ns), against the 5 ns that the design review asked for, and by 17.2 ns over the six
 crossings (50.8 ns at fast_cold_high to 68.0 ns at slow_hot, `make crossings`). About half of the
 change over the corners comes from the real 8x ramp, whose slope is 19 % lower at ss_cold than at
-ff_hot. The miss stands in `signoff/pending`. On the schematic the delay reads 51.3, 54.0 and
-49.0 ns (`extraction`, CI run).
+ff_hot. The miss stands in `signoff/pending`. On the schematic the delay reads 51.2, 54.0 and
+49.1 ns (`extraction`, CI run).
 
 ### Mismatch
 
@@ -345,7 +347,7 @@ falls counts as signal. rst falls one cycle after az, through the row driver, 12
 the auto-zero switches are open. The `image_lag` bench (`make lag`, benches/jobs.toml) converts a
 dark frame after a dark one and a dark frame after a bright one (7.8 nA, near the top of the swing)
 at 8x, and prints their difference (2026-12-26, extracted comparator, in the working tree on the
-committed design).
+earlier comparator with L at 9 counts at 8x; not run again on the present one).
 
 | corner | dark after bright less dark after dark | code errors of the four conversions |
 | --- | --- | --- |
@@ -368,7 +370,7 @@ with the ramp's own supply left quiet.
 | 10 mV step, kick node held at vdda, earlier core | 1.39 mV | -0.099 mV | 95 | 94.57 | 0.43 |
 
 The step moves the expected code by 0.09 count. The first two rows come from `make supply` on
-2026-12-26 in the working tree on the committed design. The last row is the same bench on 2026-12-25 with the earlier core and colbias before the
+2026-12-26 in the working tree on the earlier comparator, and were not run again on the present one. The last row is the same bench on 2026-12-25 with the earlier core and colbias before the
 kick became a pulse, where the step moved the expected code by 0.22 count.
 
 ## Power-down and wake
@@ -483,7 +485,8 @@ The picture is generated from the GDS by `layout/snapshot.py` (`make doc/compara
 `benches/crossings.toml`, once and outside CI. The figures below come from those benches run through
 `signoff sim` on 2026-12-27 with the extracted comparator of the committed design, in the working
 tree, with other sweeps sharing the cores; pd and the ramp at fast_hot_wcs were run in a separate
-call of the same benches.
+call of the same benches. The ramp and delay benches ran there before their decks got the 100 TOhm
+node shunt (see Not run or not met).
 
 | crossing | process, temperature, vdd, vdda, passives |
 | --- | --- |
@@ -534,12 +537,18 @@ must turn a passing item into a failing one.
   shifters' and row drivers' gate stress at ff_hot (unmet, forced by the 3T pixel's gates at vdda).
 - The row line's rise above vdda when the whole array's columns move while sel is high (27.6 mV in a
   block run outside CI), which the column bench cannot show.
-- The stretch row of ramp INL at ff_hot (0.263 mV against 0.245 mV).
+- The stretch row of ramp INL at ff_hot (0.262 mV against 0.245 mV).
 - The model's agreement at ss_cold and ff_hot in CI, where the column on transistors is not run
   beside it. `make model` runs it (1, 0, 0 counts at ss_cold and at ff_hot).
 - Mismatch at ss_cold and ff_hot, and mismatch of the ramp and the bias.
 - The vdda step away from tt.
 - The code error at 8x at crossings of the stated ranges other than the six in `benches/crossings.toml`,
   and at levels other than the three of the `column` bench there.
+- The level sweep, the middle-level steps, the image lag and the vdda step on the present
+  comparator (`make levels`, `make steps`, `make lag` and `make supply`; their tables are of the
+  comparator before the fixed tails).
+- `make mc`: 3 of its 200 seeded runs stop with 'timestep too small' as the decision stage flips, so
+  no 200-sample summary is given. The offset, ramp and delay decks carry a 100 TOhm shunt on every
+  node, which let the runs that stopped before run, but the cause of the stops is not found.
 - The mismatch breakdown by device group on the present decision stage (the one given under Mismatch
   is of the earlier 2.4/8 um stage).
